@@ -16,10 +16,10 @@ CONFIG    := signoff/housewren.toml
 all: macro
 
 macro: build
-	signoff sim signoff/macro.toml macro --corner tt
+	signoff sim $(CONFIG) macro --corner tt
 
 # ---------------------------------------------------------------- build
-STIMULI   := build/stimulus/macro.sp build/stimulus/array_rw.sp build/stimulus/idle.sp
+STIMULI   := build/stimulus/macro.sp build/stimulus/sequencer_clock.sp build/stimulus/idle.sp
 
 build: build/gmid/nfet_01v8.csv build/sequencer/sequencer.sp $(STIMULI)
 
@@ -36,8 +36,8 @@ build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/netlist_spi
 build/stimulus/macro.sp: scripts/array_stimulus.py
 	$(PYTHON) scripts/array_stimulus.py --schedule macro --out $@
 
-build/stimulus/array_rw.sp: scripts/array_stimulus.py
-	$(PYTHON) scripts/array_stimulus.py --schedule array --out $@
+build/stimulus/sequencer_clock.sp: scripts/array_stimulus.py
+	$(PYTHON) scripts/array_stimulus.py --schedule macro --clock-only 49.5 10500 --out $@
 
 # pins held at their idle levels for the first millisecond
 build/stimulus/idle.sp: scripts/array_stimulus.py

@@ -8,16 +8,15 @@ macro: whole circuit, checkerboard retention through two drowsy entries
 .include $ROOT/cells/parents/shunt_regulator.sp
 .include $ROOT/cells/parents/sram_array.sp
 .include $ROOT/build/stimulus/macro.sp
-
-* The default gmin of 1 pS across every junction passes as much as a cell
-* leaks, which would mask the leakage ratio.
-.option gmin=1e-15 klu
+.include $ROOT/benches/common/transient.sp
 
 * ---------------------------------------------------------------- supplies
-* The run starts from a 2 us supply ramp and waits 18 us for the bandgap,
-* because an operating point of the whole circuit at full supply takes many
-* minutes or lands the core in its false state.
-vvcc      vcc 0 pwl(0 0 2u {vdd})
+* The run starts at full supply from the initial conditions alone (uic): every
+* cell holds the inverse of the first pattern, every other node starts at 0 V,
+* and the bandgap starts itself. An operating point of the whole circuit takes
+* many minutes or lands the core in its false state, and in a supply ramp the
+* symmetric cells and sense latches resolve together at a 0.1 ns step.
+vvcc      vcc 0 {vdd}
 vbias     vcc vcc_bias    0
 vdigital  vcc vccd        0
 varray    vcc vcc_array   0
@@ -36,13 +35,6 @@ rboost3 0        boost_cycles3 1k
 rboost2 vcc      boost_cycles2 1k
 rboost1 vcc      boost_cycles1 1k
 rboost0 0        boost_cycles0 1k
-
-* ---------------------------------------------------------------- clock and reset
-* clock and reset start once the reference is up
-vclk clk_source 0 pulse(0 {vdd} 19.525u 1n 1n 49n 100n)
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 19.5u 0 19.501u {vdd})
-rrst rst_source rst_n 50
 
 * ---------------------------------------------------------------- circuit
 xbias vcc_bias vccd 0 vss_mem trim3 trim2 trim1 trim0 clk rst_n drowsy_req
@@ -80,19 +72,20 @@ cw_dout15 dout15 0 5f
 
 .control
 set num_threads=1
-save v(vcc) v(drowsy_req) v(vss_mem) i(vcells) i(vbias) v(ref_ok) v(drowsy_ack)
+save v(vcc) v(drowsy_req) v(vss_mem) i(vcells) i(vbias) i(vdigital) v(ref_ok) v(drowsy_ack)
 + v(wl_n0) v(wl_n1) v(wl_n2) v(wl_n3) v(wl_n4) v(wl_n5) v(wl_n6) v(wl_n7)
 + v(wl_n8) v(wl_n9) v(wl_n10) v(wl_n11) v(wl_n12) v(wl_n13) v(wl_n14) v(wl_n15)
 + v(we) v(sae) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 + v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n $&stop_time 0 20n
+tran $&tran_step $&stop_time 0 $&tran_max uic
+rusage all
 
 * tables for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata macro.txt v(vcc) v(drowsy_req) v(vss_mem) i(vcells) i(vbias) v(ref_ok) v(drowsy_ack)
+wrdata macro.txt v(vcc) v(drowsy_req) v(vss_mem) i(vcells) i(vbias) i(vdigital) v(ref_ok) v(drowsy_ack)
 linearize
 wrdata array_io.txt v(wl_n0) v(wl_n1) v(wl_n2) v(wl_n3) v(wl_n4) v(wl_n5) v(wl_n6) v(wl_n7)
 + v(wl_n8) v(wl_n9) v(wl_n10) v(wl_n11) v(wl_n12) v(wl_n13) v(wl_n14) v(wl_n15)

@@ -7,6 +7,10 @@ shunt regulator drowsy entry
 .include $ROOT/cells/parents/bandgap.sp
 .include $ROOT/cells/parents/shunt_regulator.sp
 
+* The replica copies one cell's current 261,887 times, so the default gmin
+* would be copied with it.
+.option gmin=1e-15
+
 * ---------------------------------------------------------------- supplies
 vvcc  vcc  0 {vdd}
 vvccd vccd 0 {vdd}
@@ -28,34 +32,98 @@ rfooter footer_drive footer_on 1k
 vboost boost_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.7u 0 2.701u {vdd})
 rboost boost_drive boost_n 1k
 
-* ---------------------------------------------------------------- regulator and load
+* ---------------------------------------------------------------- regulator
 xshunt  vcc  0 vset vss_mem pbias boost_n shunt_regulator
 xfooter vccd 0 vss_mem footer_on footer
-xcmem vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=273.8 l=273.8
+
+* ---------------------------------------------------------------- load
+* replica and the idle array's share, 149.8 pF at tt as in shunt_loop
+xreplica vcc vss_mem 0 leakage_replica
+xcarray  vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+
+* array current on top of the bleed
 iload vcc vss_mem dc {iload}
 
-* The transient starts from the operating point with the bandgap running.
+* The transient starts from the operating point with the bandgap running and
+* the footer on. With gmin at 1e-15, a core guess of 0.65 V failed every
+* stepping method at ss_cold and sf_cold, and the fallback transient
+* operating point left the reference off. The core guess is the cold VBE.
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
-.nodeset v(xbandgap.va)=0.65 v(xbandgap.vb)=0.65 v(vtap)=0.34
+.nodeset v(xbandgap.va)=0.765 v(xbandgap.vb)=0.765 v(vtap)=0.34
+.nodeset v(vss_mem)=0 v(xshunt.gate)=0 v(xshunt.xota.mgate)=0.62
++ v(xshunt.xota.mirror)=0.62 v(xshunt.xsink.drive)=0.1
 
-.tran 2n 6u
+* 10 ns steps read the settling within 5 ns of 2 ns steps, in a fifth of the time
+.tran 10n 6u
 
 .control
 set num_threads=1
-save v(vss_mem) v(vset)
+set bias_nodes = ( vtap pbias ref_ok vset vss_mem
++ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.ts xbandgap.xamp.cz
++ xshunt.gate xshunt.xota.mgate xshunt.xsink.drive )
+save v(vcc) $bias_nodes
 run
 
-* settled level and the last time outside 5 mV of it
-meas tran vss_final avg v(vss_mem) from=5.5u to=6u
-meas tran vset_final avg v(vset) from=5.5u to=6u
-meas tran vss_peak max v(vss_mem) from=0.5u to=6u
-let miss = abs(v(vss_mem) - vss_final) - 0.005
-meas tran t_settle when miss=0 cross=last
-let settle_us = (t_settle - 0.5e-6) * 1e6
-let vss_mv = vss_final * 1000
-let vset_mv = vset_final * 1000
-let peak_mv = vss_peak * 1000
-print settle_us vss_mv vset_mv peak_mv
+* ---------------------------------------------------------------- levels
+* Every measure below is an average or extreme over a fixed window inside
+* the run, so none can fail and leave an old value behind.
+meas tran vss_before  avg v(vss_mem) from=0.3u  to=0.5u
+meas tran vset_before avg v(vset)    from=0.3u  to=0.5u
+meas tran ref_ok_low  min v(ref_ok)  from=0     to=6u
+meas tran vss_early   avg v(vss_mem) from=5.5u  to=5.75u
+meas tran vss_late    avg v(vss_mem) from=5.75u to=6u
+meas tran vss_final   avg v(vss_mem) from=5.5u  to=6u
+meas tran vset_final  avg v(vset)    from=5.5u  to=6u
+meas tran vss_peak    max v(vss_mem) from=0.5u  to=6u
+
+let vss_mv       = 1e3 * vss_final
+let vset_mv      = 1e3 * vset_final
+let peak_mv      = 1e3 * vss_peak
+let offset_mv    = vss_mv - vset_mv
+let before_mv    = 1e3 * vss_before
+let drift_mv     = 1e3 * abs(vss_late - vss_early)
+let vset_move_mv = 1e3 * abs(vset_final - vset_before)
+
+* ---------------------------------------------------------------- plausibility
+* The entry must start from ground with the reference running and end in
+* settled drowsy. Anything else voids the run, and no figure is printed.
+let faults = 0
+if before_mv > 20
+  echo Error: vss_mem at $&before_mv mV before the entry, footer not on
+  let faults = faults + 1
+end
+if vset_move_mv > 1
+  echo Error: vset moved by $&vset_move_mv mV during the run, reference not settled at the start
+  let faults = faults + 1
+end
+if ref_ok_low < 0.5 * v(vcc)[0]
+  echo Error: ref_ok fell below half the supply, reference not running
+  let faults = faults + 1
+end
+if vss_mv < 250 or vss_mv > 350 or vset_mv < 250 or vset_mv > 350
+  echo Error: vss_mem at $&vss_mv mV or vset at $&vset_mv mV is outside 250 to 350 mV
+  let faults = faults + 1
+end
+if drift_mv > 1
+  echo Error: vss_mem moved by $&drift_mv mV over its last 0.5 us, not settled
+  let faults = faults + 1
+end
+foreach node $bias_nodes
+  let level_min = vecmin(v($node))
+  let level_max = vecmax(v($node))
+  if level_min < -0.05 or level_max > v(vcc)[0] + 0.05
+    echo Error: $node between $&level_min and $&level_max V leaves the rails
+    let faults = faults + 1
+  end
+end
+
+* ---------------------------------------------------------------- settling
+* last sample more than 5 mV from the final level, counted from the entry
+if faults = 0
+  let away      = abs(v(vss_mem) - vss_final) gt 0.005
+  let settle_us = 1e6 * (vecmax(time * away) - 0.5e-6)
+  print settle_us vss_mv vset_mv offset_mv peak_mv
+end
 .endc
 
 .end

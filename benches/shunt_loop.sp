@@ -6,6 +6,10 @@ shunt regulator loop gain
 .param iload = 0
 .include $ROOT/cells/parents/bandgap.sp
 
+* The replica copies one cell's current 261,887 times, so the default gmin
+* would be copied with it.
+.option gmin=1e-15
+
 * ---------------------------------------------------------------- supply and pins
 vvcc vcc 0 {vdd}
 rboost boost_n vcc 1k
@@ -27,8 +31,14 @@ xtap     vcc 0 vtap trim3 trim2 trim1 trim0 vset trim_tap
 xota  vcc 0 fb vset gate pbias shunt_ota
 xsink vcc 0 vss_mem gate pbias boost_n shunt_sink
 
-* vss_mem load, and the array current on top of the bleed
-xcmem vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=273.8 l=273.8
+* ---------------------------------------------------------------- load
+* The capacitor stands for the idle 16 x 16 array. vss_cap reads 149.8 pF at
+* tt, of which the replica takes 145.8 pF, and the replica with this
+* capacitor reads 149.8 pF by the same ramp.
+xreplica vcc vss_mem 0 leakage_replica
+xcarray  vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
+
+* array current on top of the bleed
 iload vcc vss_mem dc {iload}
 
 * ---------------------------------------------------------------- loop break
@@ -44,26 +54,61 @@ vinject fb vss_mem dc 0 ac 1
 
 .control
 set num_threads=1
-save v(vss_mem) v(fb) v(vset)
+set bias_nodes = ( vtap pbias ref_ok vset vss_mem gate
++ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xcore.e2 xbandgap.xcore.r0m
++ xbandgap.xcore.a10 xbandgap.xcore.b10 xbandgap.xamp.ts xbandgap.xamp.tail
++ xbandgap.xamp.da xbandgap.xamp.vx xbandgap.xamp.cz xbandgap.xstartup.rt1
++ xbandgap.xstartup.vth xbandgap.xstartup.outc xtap.t0 xtap.u3
++ xota.tail xota.mirror xota.mgate xsink.drive xsink.nref )
+save v(vcc) v(fb) $bias_nodes
 
-* operating point, checked against the rails
+* ---------------------------------------------------------------- operating point
 op
-let vss_op_mv = v(vss_mem) * 1000
-let vset_op_mv = v(vset) * 1000
+let vss_op_mv  = 1e3 * v(vss_mem)
+let vset_op_mv = 1e3 * v(vset)
+let rail       = v(vcc)
 print vss_op_mv vset_op_mv
 
-* loop gain
-ac dec 40 10 2e9
-let loop = -v(vss_mem) / v(fb)
-let loop_db = db(loop)
-let loop_ph = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0 cross=1
-meas ac ph_ugf find loop_ph at=ugf_hz
-meas ac gain_low find loop_db at=10
-let pm_deg = 180 + ph_ugf
-let ugf_mhz = ugf_hz / 1e6
-let gain_db = gain_low
-print pm_deg ugf_mhz gain_db
+* ---------------------------------------------------------------- plausibility
+* res_xhigh_po can give a false operating point of hundreds of volts, and the
+* bandgap has a state with vset near zero. Either voids the run, and no
+* margin is printed.
+let faults = 0
+if vss_op_mv < 250 or vss_op_mv > 350 or vset_op_mv < 250 or vset_op_mv > 350
+  echo Error: vss_mem at $&vss_op_mv mV or vset at $&vset_op_mv mV is outside 250 to 350 mV
+  let faults = faults + 1
+end
+if v(ref_ok) < 0.5 * rail
+  echo Error: ref_ok is low, so the reference is not running
+  let faults = faults + 1
+end
+foreach node $bias_nodes
+  let level = v($node)
+  if level < -0.05 or level > rail + 0.05
+    echo Error: $node at $&level V is outside the rails
+    let faults = faults + 1
+  end
+end
+
+* ---------------------------------------------------------------- loop gain
+if faults = 0
+  ac dec 40 10 2e9
+  let loop    = -v(vss_mem) / v(fb)
+  let loop_db = db(loop)
+  let loop_ph = 180 / pi * cph(loop)
+  let last    = length(loop_db) - 1
+  if loop_db[0] < 0 or loop_db[last] > 0
+    echo Error: the loop gain does not cross 0 dB between 10 Hz and 2 GHz
+  else
+    meas ac ugf_hz when loop_db=0 cross=1
+    meas ac ph_ugf find loop_ph at=ugf_hz
+    meas ac gain_low find loop_db at=10
+    let pm_deg  = 180 + ph_ugf
+    let ugf_mhz = ugf_hz / 1e6
+    let gain_db = gain_low
+    print pm_deg ugf_mhz gain_db
+  end
+end
 .endc
 
 .end

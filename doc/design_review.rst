@@ -86,8 +86,7 @@ findings that rest on them alone stay open with their rows in the pending list.
      - The macro deck simulates about 20 us, about 6 to 7 CPU minutes a run.
      - minor
      - Budget of 7 CPU minutes a run.
-     - Held and still open: the first runs at tt did not finish in 60 minutes
-       (design failures, section 2)
+     - Held: the first runs did not finish in 60 minutes. Superseded by R13.
    * - R11
      - Start-up at 27 C releases the core at 0.5 uA a leg with both amplifier
        inputs near 0.27 V and the PNPs off. An amplifier offset of the wrong sign
@@ -107,3 +106,116 @@ findings that rest on them alone stay open with their rows in the pending list.
        64.5 ppm/C corrected. bandgap_tc scales R0, R1 and the tap string by the
        kit's coefficient at each temperature, and R1/R0 was chosen with it.
      - tc
+
+2 Review of the first cut
+-------------------------
+
+The first cut was read and run at its first landing. R13 to R18, R23 and R24
+were measured then, in short runs of the whole-circuit deck and of the entry and
+exit benches. R19 to R22 and R25 each come with a short run of one bench at one
+corner. The findings and their state are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The whole-circuit deck did not finish in 55 CPU minutes. From vcc near
+       1.13 V in the supply ramp the symmetric cells resolve together, the step
+       falls to 0.04 to 0.3 ns and a point takes about 37 iterations.
+     - serious
+     - The deck starts at full supply from initial conditions, with every cell
+       in a defined state. Merged row edges, device bypass and a clock that runs
+       only around each entry bring a run to the time recorded in the design
+       failures, section 6.
+     - macro at every corner, in CI
+   * - R14
+     - The stimulus pins sit at 1.8 V from t = 0 while vcc ramps from 0.
+     - minor
+     - The supply is at its level from t = 0, and every pin starts at its idle
+       level through its source impedance.
+     - macro
+   * - R15
+     - shunt_loop loads vss_mem with a lone capacitor, without the replica whose
+       copies depend on vss_mem and vcc.
+     - minor
+     - The replica and a 4 pF capacitor for the array load vss_mem, 149.8 pF as
+       vss_cap measures it.
+     - phase_margin
+   * - R16
+     - array_rw, footer_exit and shunt_entry are run by no configuration.
+     - minor
+     - footer_exit and shunt_entry are listed with project rows. array_rw is
+       deleted, because the whole-circuit deck writes and reads the same array.
+     - footer_peak, footer_exit_time, regulator_entry
+   * - R17
+     - footer_exit discharges 150 pF from 342 mV in 1.2 to 1.5 ns, a peak of 84 to
+       114 mA into the ground net beside the radio.
+     - serious
+     - A shaped turn-on: a poly-limited trickle device, a gate pedestal from a
+       copy of the footer and a ramp from a two-VGS clamp. The peak is 7.3 to
+       8.9 mA and exit 5.9 to 9.0 ns at the five corners.
+     - footer_peak and footer_exit_time at every corner
+   * - R18
+     - shunt_entry with 148 uA added settles at 325 mV against a vset of 304 mV
+       at ff_hot, against the 8 mV of load regulation that the plan budgets.
+     - serious
+     - Open. More loop gain with both phase margins kept is the next repair.
+     - regulator_entry prints offset_mv at 0 and 148 uA
+   * - R19
+     - In drowsy at ff_hot the off PMOS of the footer driver's last stages draw
+       3.09 uA from vccd, more than the replica and the array leak there.
+     - minor
+     - Every PMOS that is off in drowsy is pfet_01v8_hvt. The driver draws 1.3 nA
+       at ff_hot.
+     - footer_driver_leak at every corner; quiescent
+   * - R20
+     - iq_ua reads the vcc_bias pin alone, while the footer driver and the
+       sequencer draw from vccd.
+     - minor
+     - The quiescent figure sums both pins.
+     - quiescent
+   * - R21
+     - Power-up with drowsy_req high at tt: ref_ok rises with the core at 0.13 of
+       its current, and vss_mem settles 4.07 us after the entry.
+     - serious
+     - Open.
+     - none yet
+   * - R22
+     - At fs_hot during the ramp ref_ok follows vcc while the core carries
+       nothing, because the comparator output rests at 0.24 to 0.30 V.
+     - serious
+     - Open. The whole-circuit deck waits 20 us before the first entry, so it
+       does not depend on ref_ok.
+     - none yet
+   * - R23
+     - The sequencer of kit gates at tt and -20 C took the wrong state at clock
+       edges, so the boost never ended by count and drowsy_ack rose at once.
+     - serious
+     - A latch changed state within one time step at the start of a clock edge.
+       The clock edges are written as ten corners, each a breakpoint, which keeps
+       the step near 0.1 ns there.
+     - sequencer_transistor_boost and sequencer_transistor_ack at every corner
+       and at -20, 27 and 85 C
+   * - R24
+     - Whole circuit at tt, -20 C: settle_us 4.54 and leak_ratio 0.07, the cells
+       drawing 13 times more in the hold window than idle.
+     - minor
+     - The hold-window cell current was mostly displacement current, because
+       vss_mem still creeps by a millivolt in the window while the cells leak
+       picoamperes. leak_ratio now takes the steady part of the current by a fit
+       of the pin charge against time and vss_mem.
+     - leakage_ratio; entry_settle at every corner
+   * - R25
+     - shunt_loop printed its operating point without checking it, so a false
+       operating point of res_xhigh_po would pass.
+     - minor
+     - The deck checks vss_mem and vset against 250 to 350 mV, ref_ok and 27 bias
+       nodes against the rails, and prints no margin on a failed check.
+     - phase_margin
+

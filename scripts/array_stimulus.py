@@ -21,13 +21,11 @@ ROWS = 16
 COLUMNS = 16
 
 # ---------------------------------------------------------------- row cycle, ns from the cycle start
-PRECHARGE_OFF = 2.0
-WORDLINE_ON = 4.0
-WRITE_ON = 8.0
-SENSE_ON = 14.0
-STROBE_OFF = 30.0
-WORDLINE_OFF = 32.0
-PRECHARGE_ON = 36.0
+# Edges that can coincide do, because every PWL corner is a breakpoint that
+# restarts the time step from a tenth of the edge.
+ROW_OPEN = 0.0
+SENSE_ON = 10.0
+ROW_CLOSE = 20.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -41,11 +39,24 @@ class Schedule:
     source_ohm: float = 50.0
     footer_pin: bool = True
     hold_cells: bool = True
+    first_entry_ns: float = 0.0
+    reset_ns: float = 0.0
+    clock_ns: float = 0.0
+    clock_lead_ns: float = 225.0
+    clock_cycles: int = 38
+    clock_edge_ns: float = 1.0
+    clock_segments: int = 1
 
 
+# The flip-flops of kit gates settle in the wrong state when a single time
+# step spans the start of a clock edge, so each 0.5 ns clock edge is written
+# as five corners, each a breakpoint that keeps the step near 0.1 ns there.
+# The burst ends two cycles after the edge that raises drowsy_ack.
 SCHEDULES = {
     "array": Schedule(),
-    "macro": Schedule(start_ns=20000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False, hold_cells=False),
+    "macro": Schedule(start_ns=3000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False,
+                      first_entry_ns=20000.0, reset_ns=500.0, clock_ns=100.0, clock_lead_ns=25.0,
+                      clock_cycles=35, clock_edge_ns=0.5, clock_segments=5),
 }
 
 
@@ -66,11 +77,16 @@ class Pin:
         if level != self.changes[-1][1]:
             self.changes.append((time_ns, level))
 
-    def pwl_points(self, edge_ns):
-        points = [(0.0, self.changes[0][1])]
+    def pwl_points(self, edge_ns, segments=1):
+        """Corners of the waveform, each edge a straight line of edge_ns in
+        'segments' equal pieces; levels may be fractions of the supply."""
+        points = [(0.0, float(self.changes[0][1]))]
         for time_ns, level in self.changes[1:]:
-            points.append((time_ns, points[-1][1]))
-            points.append((time_ns + edge_ns, level))
+            start = points[-1][1]
+            points.append((time_ns, start))
+            for piece in range(1, segments + 1):
+                share = piece / segments
+                points.append((time_ns + share * edge_ns, start + share * (level - start)))
         return points
 
 
@@ -81,22 +97,37 @@ def build_pins(schedule):
     if schedule.footer_pin:
         pins["footer_on"] = Pin("footer_on", 1)
     pins.update({f"din{column}": Pin(f"din{column}", 0) for column in range(COLUMNS)})
+    if schedule.reset_ns > 0:
+        pins["rst_n"] = Pin("rst_n", 0)
+        pins["rst_n"].set(schedule.reset_ns, 1)
+    if schedule.clock_ns > 0:
+        pins["clk"] = Pin("clk", 0)
     windows = {}
     time = schedule.start_ns
 
     def row_cycle(start, row, write_bits):
-        pins["pre_n"].set(start + PRECHARGE_OFF, 1)
-        pins[f"wl_n{row}"].set(start + WORDLINE_ON, 0)
+        pins["pre_n"].set(start + ROW_OPEN, 1)
+        pins[f"wl_n{row}"].set(start + ROW_OPEN, 0)
         if write_bits is None:
             pins["sae"].set(start + SENSE_ON, 1)
-            pins["sae"].set(start + STROBE_OFF, 0)
+            pins["sae"].set(start + ROW_CLOSE, 0)
         else:
             for column, bit in enumerate(write_bits):
-                pins[f"din{column}"].set(start, bit)
-            pins["we"].set(start + WRITE_ON, 1)
-            pins["we"].set(start + STROBE_OFF, 0)
-        pins[f"wl_n{row}"].set(start + WORDLINE_OFF, 1)
-        pins["pre_n"].set(start + PRECHARGE_ON, 0)
+                pins[f"din{column}"].set(start + ROW_OPEN, bit)
+            pins["we"].set(start + ROW_OPEN, 1)
+            pins["we"].set(start + ROW_CLOSE, 0)
+        pins[f"wl_n{row}"].set(start + ROW_CLOSE, 1)
+        pins["pre_n"].set(start + ROW_CLOSE, 0)
+
+    # The clock runs from shortly before each request until drowsy_ack,
+    # because exit needs no clock edge.
+    def clock_burst(request):
+        if schedule.clock_ns <= 0:
+            return
+        start = request - schedule.clock_lead_ns
+        for cycle in range(schedule.clock_cycles):
+            pins["clk"].set(start + cycle * schedule.clock_ns, 1)
+            pins["clk"].set(start + (cycle + 0.5) * schedule.clock_ns, 0)
 
     for inverse in (False, True):
         for row in range(ROWS):
@@ -104,8 +135,14 @@ def build_pins(schedule):
             time += schedule.row_ns
 
         # idle, then drowsy
-        windows.setdefault("idle", (time + schedule.idle_ns / 2, time + schedule.idle_ns))
-        time += schedule.idle_ns
+        idle_ns = schedule.idle_ns
+        if "idle" not in windows and schedule.first_entry_ns > 0:
+            idle_ns = schedule.first_entry_ns - time
+            if idle_ns < schedule.idle_ns:
+                raise ValueError(f"first entry at {schedule.first_entry_ns:g} ns leaves less than the idle time")
+        windows.setdefault("idle", (time + idle_ns - min(500.0, idle_ns / 2), time + idle_ns))
+        time += idle_ns
+        clock_burst(time)
         pins["drowsy_req"].set(time, 1)
         if schedule.footer_pin:
             pins["footer_on"].set(time, 0)
@@ -121,6 +158,14 @@ def build_pins(schedule):
             time += schedule.row_ns
     windows["stop"] = time + schedule.row_ns
     return pins, windows
+
+
+def level_text(level):
+    if level == 0:
+        return "0"
+    if level == 1:
+        return "{vdd}"
+    return f"{{{level:g}*vdd}}"
 
 
 def format_deck(pins, windows, schedule, command, instance):
@@ -139,7 +184,8 @@ def format_deck(pins, windows, schedule, command, instance):
         "* control pins",
     ]
     for name, pin in pins.items():
-        points = " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in pin.pwl_points(schedule.edge_ns))
+        edge = (schedule.clock_edge_ns, schedule.clock_segments) if name == "clk" else (schedule.edge_ns, 1)
+        points = " ".join(f"{time:g}n {level_text(level)}" for time, level in pin.pwl_points(*edge))
         lines.append(f"vpin_{name} {name}_source 0 pwl({points})")
         lines.append(f"rpin_{name} {name}_source {name} {schedule.source_ohm:g}")
     # Start the cells in the inverse of the first pattern so that the first
@@ -156,9 +202,27 @@ def format_deck(pins, windows, schedule, command, instance):
     return "\n".join(lines) + "\n"
 
 
+def clock_deck(schedule, first_edge_ns, stop_ns, command):
+    """A free-running clock alone, with the edges of the schedule's clock."""
+    pin = Pin("clk", 0)
+    edge = first_edge_ns
+    while edge + schedule.clock_ns <= stop_ns:
+        pin.set(edge, 1)
+        pin.set(edge + schedule.clock_ns / 2, 0)
+        edge += schedule.clock_ns
+    points = " ".join(f"{time:g}n {level_text(level)}"
+                      for time, level in pin.pwl_points(schedule.clock_edge_ns, schedule.clock_segments))
+    bar = "* " + "=" * 76
+    return "\n".join([bar, f"* written by scripts/array_stimulus.py {command}", bar, "",
+                      f"vpin_clk clk_source 0 pwl({points})",
+                      f"rpin_clk clk_source clk {schedule.source_ohm:g}", ""])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--schedule", choices=sorted(SCHEDULES), default="array")
+    parser.add_argument("--clock-only", nargs=2, type=float, metavar=("FIRST_EDGE_NS", "STOP_NS"),
+                        help="write the schedule's clock alone, free running")
     parser.add_argument("--start-ns", type=float, help="time before the first write")
     parser.add_argument("--instance", default="xarray", help="name of the sram_array instance in the deck")
     parser.add_argument("--out", required=True)
@@ -172,6 +236,11 @@ def main(argv=None):
                        + ([f"--start-ns {args.start_ns:g}"] if args.start_ns is not None else [])
                        + ([f"--instance {args.instance}"] if args.instance != "xarray" else []))
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    if args.clock_only:
+        command += " --clock-only {:g} {:g}".format(*args.clock_only)
+        with open(args.out, "w") as handle:
+            handle.write(clock_deck(schedule, *args.clock_only, command))
+        return 0
     with open(args.out, "w") as handle:
         handle.write(format_deck(pins, windows, schedule, command, args.instance))
     return 0

@@ -15,7 +15,7 @@ import sys
 import bit_errors
 import waveforms
 
-VECTORS = ["v(vcc)", "v(drowsy_req)", "v(vss_mem)", "i(vcells)", "i(vbias)", "v(ref_ok)"]
+VECTORS = ["v(vcc)", "v(drowsy_req)", "v(vss_mem)", "i(vcells)", "i(vbias)", "i(vdigital)", "v(ref_ok)"]
 ENTRIES = 2
 SETPOINT_WINDOW = 0.5e-6
 CURRENT_WINDOW = 1.0e-6
@@ -62,11 +62,16 @@ def figures(table):
         settle.append(waveforms.settle_time(time, vss, entry, exit_, setpoint, SETTLE_BAND))
         leave.append(waveforms.fall_time_below(time, vss, exit_, EXIT_LEVEL))
 
-    idle = waveforms.mean_between(time, table["i(vcells)"], entries[0] - IDLE_WINDOW, entries[0])
-    hold = waveforms.mean_between(time, table["i(vcells)"], exits[0] - CURRENT_WINDOW, exits[0])
+    # vss_mem still creeps by a millivolt or so in the hold window, and the
+    # cells' displacement current would swamp their leakage at 27 C.
+    cells = table["i(vcells)"]
+    idle = waveforms.steady_current(time, cells, vss, entries[0] - IDLE_WINDOW, entries[0])
+    hold = waveforms.steady_current(time, cells, vss, exits[0] - CURRENT_WINDOW, exits[0])
     if hold == 0:
         raise ValueError("no array current in the hold window")
-    bias = waveforms.mean_between(time, table["i(vbias)"], exits[0] - CURRENT_WINDOW, exits[0])
+    # The footer driver and the sequencer draw from vccd, so the bias is both pins.
+    bias = sum(waveforms.mean_between(time, table[pin], exits[0] - CURRENT_WINDOW, exits[0])
+               for pin in ("i(vbias)", "i(vdigital)"))
 
     return {
         "vss_mv": setpoints[0] * 1e3,

@@ -59,6 +59,29 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def steady_current(time, current, voltage, start, stop):
+    """DC part of a pin current over [start, stop], with the displacement
+    current of a capacitance to a moving node taken out.
+
+    The charge through the pin is fitted as q0 + I t + C v(t) by least
+    squares, which leaves out ringing as well, and I is returned. Where the
+    node moves by less than a microvolt the C term is dropped."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    if grid.size < 8:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s holds too few points")
+    flow = np.interp(grid, time, current)
+    level = np.interp(grid, time, voltage)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(grid))))
+    span = grid - start
+    columns = [np.ones_like(grid), span / (stop - start)]
+    if np.ptp(level) > 1e-6:
+        columns.append((level - level.mean()) / np.ptp(level))
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), charge, rcond=None)
+    return float(solution[1] / (stop - start))
+
+
 def settle_time(time, values, start, stop, target, band):
     """Time after start from which values stay within band of target, up to stop.
     A signal still outside the band at stop gives stop - start."""

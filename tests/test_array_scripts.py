@@ -1,6 +1,8 @@
 # ============================================================================
 # test_array_scripts.py: array stimulus and read-back error count
 # ============================================================================
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -82,13 +84,47 @@ def test_macro_schedule_windows_and_pins():
     schedule = array_stimulus.SCHEDULES["macro"]
     pins, windows = array_stimulus.build_pins(schedule)
     assert "footer_on" not in pins
-    entry = schedule.start_ns + 16 * schedule.row_ns + schedule.idle_ns
-    assert windows["idle"] == pytest.approx((entry - schedule.idle_ns / 2, entry))
+    entry = schedule.first_entry_ns
+    assert windows["idle"] == pytest.approx((entry - 500, entry))
     assert windows["hold"] == pytest.approx((entry + schedule.hold_ns - 500, entry + schedule.hold_ns))
     request = pins["drowsy_req"].changes
     assert request[1] == (pytest.approx(entry), 1)
     assert request[2] == (pytest.approx(entry + schedule.hold_ns), 0)
+    second = entry + schedule.hold_ns + schedule.recover_ns + 32 * schedule.row_ns + schedule.idle_ns
+    assert request[3] == (pytest.approx(second), 1)
     assert len(request) == 5
+    assert pins["rst_n"].changes == [(0.0, 0), (schedule.reset_ns, 1)]
+
+
+def test_clock_runs_only_around_each_request():
+    schedule = array_stimulus.SCHEDULES["macro"]
+    pins, _ = array_stimulus.build_pins(schedule)
+    rising = [time for time, level in pins["clk"].changes[1:] if level == 1]
+    falling = [time for time, level in pins["clk"].changes[1:] if level == 0]
+    assert len(rising) == len(falling) == 2 * schedule.clock_cycles
+    requests = [time for time, level in pins["drowsy_req"].changes[1:] if level == 1]
+    for burst, request in enumerate(requests):
+        edges = rising[burst * schedule.clock_cycles:(burst + 1) * schedule.clock_cycles]
+        assert edges[0] == pytest.approx(request - schedule.clock_lead_ns)
+        assert edges[1] - edges[0] == pytest.approx(schedule.clock_ns)
+        # stopped before the exit, which needs no clock
+        assert edges[-1] < request + schedule.hold_ns
+    assert falling[0] - rising[0] == pytest.approx(schedule.clock_ns / 2)
+
+
+def test_write_and_read_edges_coincide():
+    pins, _ = array_stimulus.build_pins(array_stimulus.SCHEDULES["macro"])
+    start = array_stimulus.SCHEDULES["macro"].start_ns
+    assert (start, 0) in pins["wl_n0"].changes and (start, 1) in pins["we"].changes
+    assert (start, 1) in pins["pre_n"].changes
+    assert (start + array_stimulus.ROW_CLOSE, 1) in pins["wl_n0"].changes
+    assert (start + array_stimulus.ROW_CLOSE, 0) in pins["we"].changes
+
+
+def test_first_entry_before_the_writes_end_fails():
+    schedule = dataclasses.replace(array_stimulus.SCHEDULES["macro"], first_entry_ns=3500.0)
+    with pytest.raises(ValueError):
+        array_stimulus.build_pins(schedule)
 
 
 def test_deck_holds_every_cell_in_the_inverse_pattern():

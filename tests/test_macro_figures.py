@@ -15,7 +15,7 @@ VDD = 1.8
 
 
 def synthetic(settle=(1.5e-6, 1.5e-6), exit_tau=(5e-9, 5e-9), level=(0.302, 0.302),
-              idle_ua=1.2, hold_ua=0.3, bias_ua=25.0):
+              idle_ua=1.2, hold_ua=0.3, bias_ua=25.0, digital_ua=2.0):
     """Two entries at 2 and 10 us and exits at 7 and 15 us. vss_mem rises
     linearly to its level in 'settle' seconds and decays exponentially on exit."""
     time = np.arange(0, 18e-6, STEP)
@@ -23,6 +23,7 @@ def synthetic(settle=(1.5e-6, 1.5e-6), exit_tau=(5e-9, 5e-9), level=(0.302, 0.30
     vss = np.zeros_like(time)
     cells = np.full_like(time, -idle_ua * 1e-6)
     bias = np.full_like(time, -40e-6)
+    digital = np.full_like(time, -30e-6)
     for index, (entry, exit_) in enumerate(((2e-6, 7e-6), (10e-6, 15e-6))):
         on = (time >= entry) & (time < exit_)
         request[on] = VDD
@@ -32,9 +33,10 @@ def synthetic(settle=(1.5e-6, 1.5e-6), exit_tau=(5e-9, 5e-9), level=(0.302, 0.30
         vss[after] = level[index] * np.exp(-(time[after] - exit_) / exit_tau[index])
         cells[on & (time > entry + 3e-6)] = -hold_ua * 1e-6
         bias[on & (time > entry + 3e-6)] = -bias_ua * 1e-6
+        digital[on & (time > entry + 3e-6)] = -digital_ua * 1e-6
     return {"time": time, "v(vcc)": np.full_like(time, VDD), "v(drowsy_req)": request,
             "v(vss_mem)": vss, "i(vcells)": cells, "i(vbias)": bias,
-            "v(ref_ok)": np.full_like(time, VDD)}
+            "i(vdigital)": digital, "v(ref_ok)": np.full_like(time, VDD)}
 
 
 def test_known_figures():
@@ -46,7 +48,16 @@ def test_known_figures():
     # edge crosses half the supply half a step before the decay starts
     assert result["exit_ns"] == pytest.approx(5 * np.log(302 / 20) + 0.5, abs=0.1)
     assert result["leak_ratio"] == pytest.approx(4.0, rel=1e-3)
-    assert result["iq_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert result["iq_ua"] == pytest.approx(27.0, rel=1e-3)
+
+
+def test_quiescent_sums_both_bias_pins():
+    assert macro_figures.figures(synthetic(bias_ua=20.0, digital_ua=8.0))["iq_ua"] == pytest.approx(28.0, rel=1e-3)
+    assert macro_figures.figures(synthetic(bias_ua=8.0, digital_ua=20.0))["iq_ua"] == pytest.approx(28.0, rel=1e-3)
+    table = synthetic()
+    del table["i(vdigital)"]
+    with pytest.raises(KeyError):
+        macro_figures.figures(table)
 
 
 def test_worst_entry_and_exit_in_both_orders():
@@ -66,6 +77,34 @@ def test_setpoint_is_the_first_hold():
 def test_leakage_ratio_is_idle_over_hold():
     result = macro_figures.figures(synthetic(idle_ua=0.5, hold_ua=2.0))
     assert result["leak_ratio"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_leakage_ratio_ignores_the_displacement_of_a_creeping_level():
+    table = synthetic(idle_ua=0.04, hold_ua=0.01)
+    time = table["time"]
+    hold = (time > 6e-6) & (time < 7e-6)
+    creep = 3e-3 * (time - 6e-6) / 1e-6 + 1e-3 * np.sin(2 * np.pi * (time - 6e-6) / 0.4e-6)
+    table["v(vss_mem)"] = np.where(hold, 0.302 + creep, table["v(vss_mem)"])
+    # 1 pF from the cells to a node that creeps by 3 mV/us against 10 nA of leakage
+    displacement = 1e-12 * np.gradient(table["v(vss_mem)"], time)
+    table["i(vcells)"] = np.where(hold, table["i(vcells)"] - displacement, table["i(vcells)"])
+    plain_mean = waveforms.mean_between(time, table["i(vcells)"], 6e-6, 7e-6)
+    assert abs(plain_mean / -1e-8 - 1) > 0.1
+    assert macro_figures.figures(table)["leak_ratio"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_steady_current_of_known_signals():
+    time = np.linspace(0, 1e-6, 2001)
+    level = 0.3 + 1e-3 * (time / 1e-6) ** 2
+    current = 5e-9 + 2e-12 * np.gradient(level, time) + 3e-8 * np.cos(2 * np.pi * time / 2e-9)
+    assert waveforms.steady_current(time, current, level, 0, 1e-6) == pytest.approx(5e-9, rel=0.01)
+    assert waveforms.steady_current(time, -current, level, 0, 1e-6) == pytest.approx(-5e-9, rel=0.01)
+    flat = np.full_like(time, 0.3)
+    assert waveforms.steady_current(time, np.full_like(time, 2e-9), flat, 0.2e-6, 0.8e-6) == pytest.approx(2e-9)
+    with pytest.raises(ValueError):
+        waveforms.steady_current(time, current, level, 0.5e-6, 2e-6)
+    with pytest.raises(ValueError):
+        waveforms.steady_current(time, current, level, 0.5e-6, 0.5001e-6)
 
 
 def test_never_settled_or_never_discharged_gives_the_whole_window():
