@@ -398,10 +398,14 @@ from the schematic.
    net did not help at a 20 ns maximum step, nor did extra corners on the clock
    in the 4 ns after each edge, nor a clock of smooth tanh edges, whose edges
    the step control then crossed in one step.
-3. Fix: the clock edge itself is written as ten corners 0.1 ns apart, each a
-   breakpoint, with the 20 ns maximum step and device bypass. Every point of
-   sequencer_cycles then reads 22.000 cycles of boost and 32.50 cycles to
-   drowsy_ack (schematic).
+3. Corners along the clock edge itself, each a breakpoint, with the 20 ns
+   maximum step and device bypass. Ten corners 0.1 ns apart on a 1 ns edge
+   passed every point, but cost the whole circuit about 13 CPU minutes a run.
+   Five corners 0.2 ns apart failed at sf_cold and -20 C (26 cycles of boost),
+   and corners on the rising edge alone failed at tt and -20 C.
+4. Fix: the clock edge is 0.5 ns, written as five corners 0.1 ns apart. Every
+   point of sequencer_cycles then reads 22.000 cycles of boost and 32.50
+   cycles to drowsy_ack (schematic, 30,000 to 33,000 iterations a run).
 
 8 Footer
 --------
@@ -454,4 +458,24 @@ from the schematic.
    cold VBE of 0.765 V. The guesses are now 0.765 V and the footer-on state of
    the regulator, and all ten points converge directly. gshunt was rejected,
    because the replica would copy it too.
+
+10 Array read at the cold corners
+---------------------------------
+
+1. In the whole circuit at ss_cold and sf_cold (1.62 V, -20 C) every one of
+   the 512 bits read back was wrong, while tt, ff_hot and fs_hot read none
+   wrong (macro, schematic). A short run of four writes and four reads at
+   ss_cold showed the writes landing in the cells and the sense latch
+   resolving against the bitline differential. The low bitline falls to 0 V
+   before the strobe, its sense node rests at 0.83 V (the isolation PMOS
+   cannot pass a lower level), and on the strobe the high sense node falls to
+   0.45 V within 0.5 ns while the low one rises. Open.
+2. Attempt 1: the read wordline opens 2 ns after the precharge turns off, not
+   with it, in case a wordline rising against the precharge flipped the cell.
+   The cells kept their data, and every read was still inverted.
+3. Attempt 2: the strobe 4 and 6 ns after the wordline instead of 10 ns, with
+   less bitline swing. At 6 ns every read was still inverted, and at 4 ns the
+   reads came out as 1, 1, 0, 1 against 0, 1, 0, 1. The sense amplifier itself
+   must be redesigned, for example with NMOS isolation or a precharged latch,
+   which is the next attempt.
 

@@ -23,9 +23,12 @@ COLUMNS = 16
 # ---------------------------------------------------------------- row cycle, ns from the cycle start
 # Edges that can coincide do, because every PWL corner is a breakpoint that
 # restarts the time step from a tenth of the edge.
+# A read opens its wordline only once the precharge is off. At ss_cold a
+# wordline that rises with the precharge still on flips the cell it reads.
 ROW_OPEN = 0.0
-SENSE_ON = 10.0
-ROW_CLOSE = 20.0
+READ_WORDLINE_ON = 2.0
+SENSE_ON = 12.0
+ROW_CLOSE = 22.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,7 +54,7 @@ class Schedule:
 # The flip-flops of kit gates settle in the wrong state when a single time
 # step spans the start of a clock edge, so each 0.5 ns clock edge is written
 # as five corners, each a breakpoint that keeps the step near 0.1 ns there.
-# The burst ends two cycles after the edge that raises drowsy_ack.
+# The burst ends one cycle after the edge that raises drowsy_ack.
 SCHEDULES = {
     "array": Schedule(),
     "macro": Schedule(start_ns=3000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False,
@@ -107,13 +110,16 @@ def build_pins(schedule):
 
     def row_cycle(start, row, write_bits):
         pins["pre_n"].set(start + ROW_OPEN, 1)
-        pins[f"wl_n{row}"].set(start + ROW_OPEN, 0)
+        pins[f"wl_n{row}"].set(start + (ROW_OPEN if write_bits else READ_WORDLINE_ON), 0)
         if write_bits is None:
             pins["sae"].set(start + SENSE_ON, 1)
             pins["sae"].set(start + ROW_CLOSE, 0)
         else:
+            # Data settles with the previous row's close, because at ss_cold the
+            # data inverter lags a write that opens with it, and the cell then
+            # takes the previous row's data.
             for column, bit in enumerate(write_bits):
-                pins[f"din{column}"].set(start + ROW_OPEN, bit)
+                pins[f"din{column}"].set(max(start + ROW_CLOSE - schedule.row_ns, 0.0), bit)
             pins["we"].set(start + ROW_OPEN, 1)
             pins["we"].set(start + ROW_CLOSE, 0)
         pins[f"wl_n{row}"].set(start + ROW_CLOSE, 1)

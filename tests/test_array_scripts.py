@@ -121,6 +121,16 @@ def test_write_and_read_edges_coincide():
     assert (start + array_stimulus.ROW_CLOSE, 0) in pins["we"].changes
 
 
+def test_write_data_settles_before_its_row_opens():
+    schedule = array_stimulus.SCHEDULES["macro"]
+    pins, _ = array_stimulus.build_pins(schedule)
+    lead = schedule.row_ns - array_stimulus.ROW_CLOSE
+    start = schedule.start_ns
+    # row 1 of the checkerboard starts with a 1 in column 0, row 0 with a 0
+    assert (start + schedule.row_ns - lead, 1) in pins["din0"].changes
+    assert (start + schedule.row_ns, 1) not in pins["din0"].changes
+
+
 def test_first_entry_before_the_writes_end_fails():
     schedule = dataclasses.replace(array_stimulus.SCHEDULES["macro"], first_entry_ns=3500.0)
     with pytest.raises(ValueError):
