@@ -376,6 +376,36 @@ from the schematic.
    vtap made the start-up slower (the bias current reached 27 uA at 12 us
    instead of 8 us at tt), because the loop then waits for the start-up in a
    half-biased state. Rejected; the first entry stays at 20 us.
+9. Record. The fifteen runs that signoff makes of the deck in CI (bash .ci/run
+   on a clean clone of commit d35299a, eight runs side by side on 8 cores) are
+   listed in the following table. CPU minutes are ngspice's own elapsed time
+   of a single-threaded run.
+
+   =====================  ========  ========  ==========  =========  ===========
+   Run                    Accepted  Rejected  Iterations  Per point  CPU minutes
+   =====================  ========  ========  ==========  =========  ===========
+   tt                     10,425    764       43,132      3.9        9.2
+   tt, -20 C              10,535    758       45,843      4.1        9.0
+   tt, 85 C               10,405    716       42,347      3.8        8.6
+   ss_cold                10,502    611       45,014      4.1        8.8
+   ss_cold, -20 C         10,502    611       45,014      4.1        9.1
+   ss_cold, 85 C          10,492    720       42,818      3.8        8.3
+   ff_hot                 10,260    685       44,478      4.1        9.0
+   ff_hot, -20 C          10,154    737       44,729      4.1        8.7
+   ff_hot, 85 C           10,260    685       44,478      4.1        8.7
+   sf_cold                10,476    719       48,989      4.4        9.5
+   sf_cold, -20 C         10,476    719       48,989      4.4        8.8
+   sf_cold, 85 C          10,327    656       42,638      3.9        8.3
+   fs_hot                 10,337    677       42,215      3.8        8.2
+   fs_hot, -20 C          10,518    828       47,046      4.1        8.9
+   fs_hot, 85 C           10,337    677       42,215      3.8        7.9
+   =====================  ========  ========  ==========  =========  ===========
+
+   Every run is within the 10 CPU minutes at tt and 15 at any corner that the
+   plan budgets. The clock bursts take about half of the points.
+10. The same CI run read the set-point spread at -18.6 to +16.7 mV at 3 sigma,
+    where the run before the new footer read -15.6 to +15.6 mV. The row is met.
+    The cause has not been analysed yet.
 
 7 Sequencer of kit gates
 ------------------------

@@ -13,22 +13,34 @@ Housewren-bias is the standby retention bias of a 256 kbit SRAM macro on SKY130.
 
 ## 1 Results
 
-The figures below are from the schematic, from `bash .ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/housewren.toml`, 4.7 minutes wall and 34 CPU minutes on 8 cores). No layout is drawn, so no figure is from an extracted netlist. The whole-circuit rows are not run in CI and stand in signoff/pending with the model and the sequencer flow.
+The figures below are from the schematic, from `bash .ci/run` on a clean clone of commit d35299a on 2026-12-23 (`signoff run signoff/housewren.toml`, 22.8 minutes wall and 174 CPU minutes on 8 cores, ending SIGNOFF OPEN). No layout is drawn, so no figure is from an extracted netlist. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
 | tc (bandgap_tc) | at most 60 ppm/C | 10.8 ppm/C | tt |
-| setpoint_spread (setpoint) | -30 to 30 mV | mean -0.01 mV, -15.6 to +15.6 mV at 3 sigma | tt, 40 samples |
-| trim_residual (trim, stretch) | none | -5.2 to +5.5 mV at 3 sigma | tt, 40 samples |
+| setpoint_spread (setpoint) | -30 to 30 mV | -18.6 to +16.7 mV at 3 sigma | tt, 40 samples |
+| trim_residual (trim, stretch) | none | -4.8 to +5.4 mV at 3 sigma | tt, 40 samples |
 | startup (startup) | at most 30 us | 2.1 to 15.2 us | five corners |
 | bandgap_phase_margin (bandgap_loop) | at least 50 deg | 75.9 to 86.4 deg | five corners |
-| phase_margin (shunt_loop) | at least 50 deg | 56.7 to 89.6 deg | five corners, three iload points |
+| phase_margin (shunt_loop) | at least 50 deg | 56.1 to 89.6 deg | five corners, three iload points |
 | psrr (supply_rejection, stretch) | at least 30 dB | 5.7 to 11.4 dB, missed | five corners |
+| function_typical (macro) | 290 to 310 mV | 299.4 mV | tt |
+| function_corners (macro) | 270 to 330 mV | 296.4 to 303.0 mV | five corners |
+| entry_settle (macro) | at most 3 us | 2.50 to 2.58 us | five corners |
+| exit (macro) | at most 50 ns | 5.8 to 8.8 ns | five corners |
+| retention (macro) | 0 bit errors | 0 at tt, ff_hot and fs_hot and at 85 C everywhere; 512 of 512 at ss_cold and sf_cold, -20 C, missed | five corners at -20 and 85 C |
+| leakage_ratio (macro) | at least 3 | 4.04 | tt, 85 C |
+| quiescent (macro, vcc_bias and vccd pins) | at most 40 uA | 28.1 uA | tt |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 and 0 | Icarus |
+| sequencer_transistor_boost, _ack (project rows) | 21.9 to 22.1, 32 to 33 cycles | 22.000, 32.50 cycles | five corners at -20, 27 and 85 C |
 | startup_offset (project row) | at most 30 us | 2.1 to 15.7 us | five corners, -5 and +5 mV offsets |
 | vss_load (project row) | 145 to 155 pF | 149.8 pF | tt |
+| regulator_entry (project row) | at most 3 us | 0.27 to 2.26 us | five corners, 0 and 148 uA |
+| footer_peak, footer_exit_time (project rows) | at most 10 mA, 10 ns | 7.3 to 8.9 mA, 5.9 to 9.0 ns | five corners |
+| footer_driver_leak (project row) | at most 0.2 uA | 1.3 nA at most | five corners |
+| footer_resistance (project row) | at most 2 Ohm | 1.92 Ohm | ss_cold |
 
-The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It ramps the supply, waits for the reference, writes a checkerboard, enters drowsy, holds, exits and reads back, then repeats with the inverse, in 35.5 us. Its first runs at tt did not finish within 60 minutes each, so it has no figure yet and is not listed in signoff/housewren.toml. `make` runs it alone through signoff/macro.toml.
+The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It starts at full supply from initial conditions, writes a checkerboard, waits for the reference, enters drowsy, holds 5 us, exits and reads back, then repeats with the inverse, in 33.7 us. A run takes 7.9 to 9.5 CPU minutes (9.2 at tt), and the fifteen runs of CI are recorded in the design failures, section 6. The array reads every bit inverted at the two cold low-supply corners, because of the column's sense latch, which is open.
 
 ## 2 Use
 
@@ -38,8 +50,8 @@ The commands are listed in the following table.
 
 | Command | Effect |
 |---|---|
-| `make` | builds the gm/ID tables, the sequencer netlist and the stimuli, then runs the whole-circuit deck at tt (three runs, at 27, -20 and 85 C) through signoff/macro.toml and prints its figures |
-| `make check` | what CI runs: build, pytest, `signoff run signoff/housewren.toml`, then prints signoff/pending |
+| `make` | builds the gm/ID tables, the sequencer netlist and the stimuli, then runs the whole-circuit deck at tt (three runs side by side, at 27, -20 and 85 C) and prints its figures, in about 10 minutes |
+| `make check` | what CI runs: build, pytest, `signoff run signoff/housewren.toml`, then prints signoff/pending, in about 23 minutes on 8 cores |
 | `bash .ci/run` | installs make and patch if missing and the Python packages of requirements.txt, checks for the tools below and runs `make check` |
 
 The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog and signoff. The sky130A PDK is read from $PDK_ROOT.
@@ -48,4 +60,4 @@ The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog an
 
 Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. The sequencer RTL is rtl/sequencer.sv with its testbench in tb/, and flow/synth.tcl maps it onto sky130_fd_sc_hd. scripts/ holds the gm/ID table builder, the stimulus writer and the measurement scripts, which have pytest tests in tests/. Design notes are in doc/: the review findings in design_review.rst and the design failures in failures.rst.
 
-Measures written inside decks in ngspice's control language (settling in startup, the quadrature sums of supply_rejection, the box method of bandgap_tc) have no pytest tests. The supply rejection measure was checked by hand on known signals only.
+Measures written inside decks in ngspice's control language (settling in startup, shunt_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit and sequencer measures are Python with pytest tests. The leakage ratio's hold current is fitted against the drift of vss_mem; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it).
