@@ -4,8 +4,9 @@
 # ============================================================================
 """Write the PWL sources that run the array through its read-write schedule.
 
-    array_stimulus.py --schedule array --out build/stimulus/array_rw.sp
     array_stimulus.py --schedule macro --out build/stimulus/macro.sp
+    array_stimulus.py --schedule array --start-ns 1e6 --out build/stimulus/idle.sp
+    array_stimulus.py --schedule macro --clock-only 49.5 10500 --out build/stimulus/sequencer_clock.sp
 
 Each pattern is written row by row with vss_mem grounded, left idle, held in
 drowsy and read back. The checkerboard comes first and its inverse second. Bit c
