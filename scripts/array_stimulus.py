@@ -24,8 +24,8 @@ COLUMNS = 16
 # ---------------------------------------------------------------- row cycle, ns from the cycle start
 # Edges that can coincide do, because every PWL corner is a breakpoint that
 # restarts the time step from a tenth of the edge.
-# A read opens its wordline only once the precharge is off. At ss_cold a
-# wordline that rises with the precharge still on flips the cell it reads.
+# A read opens its wordline 2 ns after the precharge turns off, so that the
+# cell never sees the precharge through its pass gate.
 ROW_OPEN = 0.0
 READ_WORDLINE_ON = 2.0
 SENSE_ON = 12.0
@@ -94,6 +94,13 @@ class Pin:
         return points
 
 
+def clock_cycles(pin, start_ns, cycles, period_ns):
+    """Rising edges at start_ns + k period_ns, falling half a period later."""
+    for cycle in range(cycles):
+        pin.set(start_ns + cycle * period_ns, 1)
+        pin.set(start_ns + (cycle + 0.5) * period_ns, 0)
+
+
 def build_pins(schedule):
     """Run the schedule and return its pins and measurement windows in ns."""
     pins = {f"wl_n{row}": Pin(f"wl_n{row}", 1) for row in range(ROWS)}
@@ -116,9 +123,8 @@ def build_pins(schedule):
             pins["sae"].set(start + SENSE_ON, 1)
             pins["sae"].set(start + ROW_CLOSE, 0)
         else:
-            # Data settles with the previous row's close, because at ss_cold the
-            # data inverter lags a write that opens with it, and the cell then
-            # takes the previous row's data.
+            # Data settles with the previous row's close, so that the write
+            # driver holds it before the row opens.
             for column, bit in enumerate(write_bits):
                 pins[f"din{column}"].set(max(start + ROW_CLOSE - schedule.row_ns, 0.0), bit)
             pins["we"].set(start + ROW_OPEN, 1)
@@ -129,12 +135,8 @@ def build_pins(schedule):
     # The clock runs from shortly before each request until drowsy_ack,
     # because exit needs no clock edge.
     def clock_burst(request):
-        if schedule.clock_ns <= 0:
-            return
-        start = request - schedule.clock_lead_ns
-        for cycle in range(schedule.clock_cycles):
-            pins["clk"].set(start + cycle * schedule.clock_ns, 1)
-            pins["clk"].set(start + (cycle + 0.5) * schedule.clock_ns, 0)
+        if schedule.clock_ns > 0:
+            clock_cycles(pins["clk"], request - schedule.clock_lead_ns, schedule.clock_cycles, schedule.clock_ns)
 
     for inverse in (False, True):
         for row in range(ROWS):
@@ -212,11 +214,7 @@ def format_deck(pins, windows, schedule, command, instance):
 def clock_deck(schedule, first_edge_ns, stop_ns, command):
     """A free-running clock alone, with the edges of the schedule's clock."""
     pin = Pin("clk", 0)
-    edge = first_edge_ns
-    while edge + schedule.clock_ns <= stop_ns:
-        pin.set(edge, 1)
-        pin.set(edge + schedule.clock_ns / 2, 0)
-        edge += schedule.clock_ns
+    clock_cycles(pin, first_edge_ns, int((stop_ns - first_edge_ns) // schedule.clock_ns), schedule.clock_ns)
     points = " ".join(f"{time:g}n {level_text(level)}"
                       for time, level in pin.pwl_points(schedule.clock_edge_ns, schedule.clock_segments))
     bar = "* " + "=" * 76

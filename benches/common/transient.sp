@@ -11,9 +11,9 @@
 
 * ---------------------------------------------------------------- step
 * A larger maximum step lets the predictor run far from the solution in quiet
-* stretches, which costs more iterations than it saves points. The clock edges
-* that the flip-flops see are written as ten corners each, so that no single
-* step spans the start of an edge.
+* stretches, which costs more iterations than it saves points. Each 0.5 ns
+* clock edge that the flip-flops see is written as five corners, so that no
+* single step spans the start of an edge.
 .param tran_step = 1n  tran_max = 20n
 .csparam tran_step = {tran_step}
 .csparam tran_max  = {tran_max}
