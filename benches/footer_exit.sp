@@ -47,8 +47,15 @@ run
 let on_share = v(footer_on) / v(vccd)
 meas tran t_edge when on_share=0.5 rise=1
 meas tran v_edge find v(vss_mem) when on_share=0.5 rise=1
-meas tran t_low when v(vss_mem)=0.02 fall=last
+let above = v(vss_mem) gt 0.02
+let t_low = vecmax(time * above)
 let exit_ns = (t_low - t_edge) * 1e9
+
+* A footer that never pulls vss_mem below 20 mV reads as a miss.
+if t_low > 29n
+  echo "vss_mem never fell below 20 mV"
+  let exit_ns = 1000
+end
 
 * A footer that is already on at the edge has discharged vss_mem before it.
 if v_edge < 0.33

@@ -499,7 +499,7 @@ from the schematic.
    resolving against the bitline differential. The low bitline falls to 0 V
    before the strobe, its sense node rests at 0.83 V (the isolation PMOS
    cannot pass a lower level), and on the strobe the high sense node falls to
-   0.45 V within 0.5 ns while the low one rises. Open.
+   0.45 V within 0.5 ns while the low one rises. Closed by item 4.
 2. Attempt 1: the read wordline opens 2 ns after the precharge turns off, not
    with it, in case a wordline rising against the precharge flipped the cell.
    The cells kept their data, and every read was still inverted.
@@ -508,4 +508,15 @@ from the schematic.
    reads came out as 1, 1, 0, 1 against 0, 1, 0, 1. The sense amplifier itself
    must be redesigned, for example with NMOS isolation or a precharged latch,
    which is the next attempt.
-
+4. Attempt 3 found the cause in the time step, not in the latch. One column
+   with its 16 cells and four reads, at ss_cold and sf_cold with the
+   whole-circuit solver settings (1 ns step, 20 ns maximum), read every bit
+   inverted. The same deck with gear integration and a 0.02 ns maximum step
+   read every bit right at both corners. The latch tail floats near 0.9 V
+   before the strobe and both pull-downs turn on within the 1 ns strobe edge,
+   and ngspice took that edge in steps of 0.4 ns. With the strobe edge
+   written as ten PWL corners 0.1 ns apart (five corners, 0.2 ns apart,
+   also read right), the whole circuit read 0 of 512 bits wrong at ss_cold
+   and sf_cold, each at -20 and 85 C (macro, schematic, signoff sim at those
+   two corners). The column is unchanged. The sf_cold run took 13,137
+   accepted points and 53,037 iterations, against 10,476 and 48,989 before.

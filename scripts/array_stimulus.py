@@ -50,17 +50,22 @@ class Schedule:
     clock_cycles: int = 38
     clock_edge_ns: float = 1.0
     clock_segments: int = 1
+    strobe_segments: int = 1
 
 
 # The flip-flops of kit gates settle in the wrong state when a single time
 # step spans the start of a clock edge, so each 0.5 ns clock edge is written
 # as five corners, each a breakpoint that keeps the step near 0.1 ns there.
 # The burst ends one cycle after the edge that raises drowsy_ack.
+# The sense latch regenerates within its strobe edge, from a tail that floats
+# near 0.9 V before it. At -20 C, 1.62 V, a 0.4 ns step there resolved every
+# read inverted, so each 1 ns strobe edge is written as ten corners too.
 SCHEDULES = {
     "array": Schedule(),
     "macro": Schedule(start_ns=3000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False,
                       first_entry_ns=20000.0, reset_ns=500.0, clock_ns=100.0, clock_lead_ns=25.0,
-                      clock_cycles=35, clock_edge_ns=0.5, clock_segments=5),
+                      clock_cycles=35, clock_edge_ns=0.5, clock_segments=5,
+                      strobe_segments=10),
 }
 
 
@@ -193,7 +198,8 @@ def format_deck(pins, windows, schedule, command, instance):
         "* control pins",
     ]
     for name, pin in pins.items():
-        edge = (schedule.clock_edge_ns, schedule.clock_segments) if name == "clk" else (schedule.edge_ns, 1)
+        edge = {"clk": (schedule.clock_edge_ns, schedule.clock_segments),
+                "sae": (schedule.edge_ns, schedule.strobe_segments)}.get(name, (schedule.edge_ns, 1))
         points = " ".join(f"{time:g}n {level_text(level)}" for time, level in pin.pwl_points(*edge))
         lines.append(f"vpin_{name} {name}_source 0 pwl({points})")
         lines.append(f"rpin_{name} {name}_source {name} {schedule.source_ohm:g}")
