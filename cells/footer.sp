@@ -22,14 +22,14 @@ xmstage3n stage3 stage2    vss  vss  sky130_fd_pr__nfet_01v8     w=5 l=0.15 nf=2
 + ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * ---------------------------------------------------------------- trickle path
-* 27 to 33 Ohm of plain poly ahead of an 11 Ohm switch, up to 9 mA at 342 mV.
+* 30 to 36 Ohm of plain poly ahead of an 11 Ohm switch, up to 9 mA at 342 mV.
 * The poly sets most of the first current, so it spreads with the resistor
 * rather than with the NMOS.
 xmtricklep trickle_gate stage3 vccd vccd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtricklen trickle_gate stage3 vss  vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrballast  vss_mem ballast sky130_fd_pr__res_generic_po w=10 l=6.1
+xrballast  vss_mem ballast sky130_fd_pr__res_generic_po w=10 l=6.7
 xmtrickle  ballast trickle_gate vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=15
 + ad=13.92 as=13.92 pd=100.64 ps=100.64
 
@@ -99,8 +99,9 @@ xmfinish  gate finish_n vccd vccd sky130_fd_pr__pfet_01v8_hvt    w=2.2 l=0.5
 + ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * ---------------------------------------------------------------- switch
-* 80 fingers of 5 um, 1.92 Ohm at ss_cold with the trickle path
-xmfoot vss_mem gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
-+ ad=58 as=59.45 pd=423.2 ps=433.78
+* 100 fingers of 5 um, 1.95 Ohm at fs_hot with the trickle path, because
+* mobility falls with temperature faster than the slow corner raises it
+xmfoot vss_mem gate vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=100
++ ad=72.5 as=73.95 pd=529 ps=539.58
 
 .ends footer

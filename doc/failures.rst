@@ -475,6 +475,20 @@ from the schematic.
 9. End of exit was first taken from an inverter on the gate, which switched at
    0.72 to 0.77 V at the cold corners, inside the ramp, and latched the ramp off
    mid-discharge. It is now taken from the sense device on vss_mem.
+10. The on-resistance row was judged at ss_cold alone (1.92 Ohm), but hot is
+    worse. footer_exit read 2.41 Ohm at fs_hot, 2.17 at ff_hot and 2.44 at ff,
+    85 C and 1.62 V (schematic). The switch is now 100 fingers of 5 um, which
+    gives 1.95 Ohm at fs_hot and 1.98 at ff, 85 C and 1.62 V, and the row holds
+    at every corner.
+11. Peak current at ff, -20 C and 1.98 V (a crossing, resistors low): 10.76 mA
+    against the project row's 10 mA with the wider switch. The current sits
+    near 10 mA for 3 ns while the ramp makes up for the falling vss_mem.
+    Attempt 1, the ballast from 6.1 to 6.7 um of poly: 10.28 mA, with exit at
+    ss_cold from 9.29 to 9.42 ns. Attempt 2, a 14 um pedestal mirror in place
+    of 11 um: 10.30 mA, and exit at ss_cold 9.73 ns, so it was dropped. The
+    current is held by the ramp, whose slope at the slow corner already sets
+    an exit near the 10 ns row, so the two project rows leave a current spread
+    of about 1.4 over the ranges. Open, in the pending list.
 
 9 Regulator benches
 -------------------
