@@ -9,8 +9,9 @@ LIBERTY   := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_PORTS := vccd vss clk rst_n drowsy_req ref_ok boost_cycles5 boost_cycles4 boost_cycles3 \
              boost_cycles2 boost_cycles1 boost_cycles0 footer_on boost_n drowsy_ack
 CONFIG    := signoff/housewren.toml
+CONFIGS   := signoff/bandgap_core.toml $(CONFIG)
 
-.PHONY: all build macro check test signoff clean
+.PHONY: all build layout macro check test signoff crossings clean
 
 # ---------------------------------------------------------------- typical run
 all: macro
@@ -21,7 +22,7 @@ macro: build
 # ---------------------------------------------------------------- build
 STIMULI   := build/stimulus/macro.sp build/stimulus/sequencer_clock.sp build/stimulus/idle.sp
 
-build: build/gmid/nfet_01v8.csv build/sequencer/sequencer.sp $(STIMULI)
+build: build/gmid/nfet_01v8.csv build/sequencer/sequencer.sp $(STIMULI) layout
 
 build/gmid/nfet_01v8.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build --out build/gmid
@@ -43,12 +44,27 @@ build/stimulus/sequencer_clock.sp: scripts/array_stimulus.py
 build/stimulus/idle.sp: scripts/array_stimulus.py
 	$(PYTHON) scripts/array_stimulus.py --schedule array --start-ns 1e6 --out $@
 
+# ---------------------------------------------------------------- layout
+layout: build/layout/bandgap_core.gds
+
+build/layout/bandgap_core.gds: layout/bandgap_core.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/bandgap_core.py $@
+
+# committed picture for the datasheet, not part of the build
+doc/bandgap_core_layout.png: build/layout/bandgap_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
+
 # ---------------------------------------------------------------- checks
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any that fails fails the target
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# crossings of the ranges, outside CI
+crossings: build
+	bash crossings/run.sh
 
 check: build test signoff
 	cat signoff/pending

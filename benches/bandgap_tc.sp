@@ -3,10 +3,13 @@ bandgap temperature coefficient at the reset code
 * bandgap_tc.sp: reference drift over temperature, box method
 * ============================================================================
 * ngspice drops the body coefficient of res_xhigh_po. Each temperature step
-* therefore scales every body length (rtemp) by the kit's own coefficient,
-* tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6 about 25 C, before its
-* operating point. The ratios cancel it, but VBE does not, because the PNP
-* current is Vt ln(8) / R0.
+* therefore scales the kit's xhigh_po sheet resistance (rsheet_scale) by the
+* kit's own coefficient, tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6 about
+* 25 C, before its operating point. The ratios cancel it, but VBE does not,
+* because the PNP current is Vt ln(8) / R0. The kit's own sheet parameter
+* holds a GAUSS term, which ngspice substitutes while parsing, so alterparam
+* can't reach it. scripts/bandgap_tc.py runs this deck with a copy of the
+* kit's resistor parameters in which the sheet resistance carries the factor.
 
 .include $ROOT/cells/parents/bandgap.sp
 
@@ -55,10 +58,11 @@ xpbunit pbunit pbias vcc vcc sky130_fd_pr__pfet_01v8
 * ---------------------------------------------------------------- probes
 btemper  tsense 0 v=temper
 btc1     tc1    0 v={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+bsheet   rsheet 0 v={sw_sky130_fd_pr__res_xhigh_po_rs}
 
 .control
 set num_threads=1
-save vset xbandgap.va xbandgap.vb xbandgap.pgate vtap pbias tsense tc1 ref_ok vsrc vpbunit#branch vsupply#branch vpbload#branch
+save rsheet vset xbandgap.va xbandgap.vb xbandgap.pgate vtap pbias tsense tc1 ref_ok vsrc vpbunit#branch vsupply#branch vpbload#branch
 
 * ---------------------------------------------------------------- body coefficient
 op
@@ -78,11 +82,11 @@ foreach t -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
   let dt = $t - 25
   let rscale = 1 + tc1*dt + tc2*dt*dt
   set rscale = "$&rscale"
-  alterparam bandgap_core rtemp=$rscale
-  alterparam trim_tap rtemp=$rscale
+  alterparam rsheet_scale=$rscale
   reset
   option temp=$t
   op
+  set sheet = "$&v(rsheet)"
   set vnow = "$&v(vset)"
   set vnow_a = "$&v(xbandgap.va)"
   set vnow_p = "$&v(xbandgap.pgate)"
@@ -121,7 +125,7 @@ foreach t -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85
     let unom = $unit
     let inom = abs($drawn) - abs($loaddrawn) - abs($unit)
   end
-  echo step $t C, rtemp $rscale, vset $vnow, va $vnow_a, pgate $vnow_p, ref_ok $okay, unit $unit
+  echo step $t C, rscale $rscale, sheet $sheet, vset $vnow, va $vnow_a, pgate $vnow_p, ref_ok $okay, unit $unit
 end
 
 * ---------------------------------------------------------------- figures

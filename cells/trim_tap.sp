@@ -1,36 +1,35 @@
 * ============================================================================
 * trim_tap.sp: 16-tap resistor string and 4-bit selection tree
 * ============================================================================
-* rtemp scales every body length and stays 1 outside the temperature bench.
 
-.subckt trim_tap vcc vss vtap trim3 trim2 trim1 trim0 vset rtemp=1
+.subckt trim_tap vcc vss vtap trim3 trim2 trim1 trim0 vset
 
 * ---------------------------------------------------------------- string
 * 15 steps of 2.73 kOhm, 6 mV at the 2.2 uA of xm3
-xrs15 vtap  t14   vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs14 t14   t13   vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs13 t13   t12   vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs12 t12   t11   vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs11 t11   t10   vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs10 t10   t9    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs09 t9    t8    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs08 t8    t7    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs07 t7    t6    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs06 t6    t5    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs05 t5    t4    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs04 t4    t3    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs03 t3    t2    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs02 t2    t1    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
-xrs01 t1    t0    vss sky130_fd_pr__res_xhigh_po w=2 l={2.49*rtemp}
+xrs15 vtap  t14   vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs14 t14   t13   vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs13 t13   t12   vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs12 t12   t11   vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs11 t11   t10   vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs10 t10   t9    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs09 t9    t8    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs08 t8    t7    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs07 t7    t6    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs06 t6    t5    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs05 t5    t4    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs04 t4    t3    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs03 t3    t2    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs02 t2    t1    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
+xrs01 t1    t0    vss sky130_fd_pr__res_xhigh_po w=2 l=2.49
 
 * bottom, 43.6 steps in six units. Code 8 gives 305 mV, so that vss_mem sits
 * at 300 mV at tt after the regulator's systematic offset of -5 mV there.
-xrb1  t0    u1    vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
-xrb2  u1    u2    vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
-xrb3  u2    u3    vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
-xrb4  u3    u4    vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
-xrb5  u4    u5    vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
-xrb6  u5    vss   vss sky130_fd_pr__res_xhigh_po w=2 l={18.02*rtemp}
+xrb1  t0    u1    vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
+xrb2  u1    u2    vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
+xrb3  u2    u3    vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
+xrb4  u3    u4    vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
+xrb5  u4    u5    vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
+xrb6  u5    vss   vss sky130_fd_pr__res_xhigh_po w=2 l=18.02
 
 * ---------------------------------------------------------------- bit inverters
 xmi3p trim3_n trim3 vcc vcc sky130_fd_pr__pfet_01v8

@@ -103,8 +103,9 @@ findings that rest on them alone stay open with their rows in the pending list.
        58 ppm/C on its own, so a flat simulated core can be 60 to 88 ppm/C.
      - serious
      - Held when simulated: the same core read 9.3 ppm/C uncorrected and
-       64.5 ppm/C corrected. bandgap_tc scales R0, R1 and the tap string by the
-       kit's coefficient at each temperature, and R1/R0 was chosen with it.
+       64.5 ppm/C corrected. bandgap_tc scales the sheet resistance of every
+       res_xhigh_po, drawn or schematic, by the kit's coefficient at each
+       temperature, and R1/R0 was chosen with it.
      - tc
 
 2 Review of the first cut

@@ -47,6 +47,23 @@ schematic at tt unless a corner is named.
     core read 9.3 ppm/C where the corrected bench reads 64.5 ppm/C. bandgap_tc
     applies the kit's coefficient through a length factor at each temperature,
     and R1/R0 is chosen with it applied.
+11. The drawn core is a flat extracted netlist, which has no length factor.
+    alterparam on the kit's own sheet resistance reported the parameter as
+    not found, because ngspice substitutes every parameter that holds a GAUSS
+    term while it parses, and a later .param of the same name is ignored.
+    bandgap_tc is now a command bench. Its script runs the deck with a copy of
+    the kit's resistor parameters in which the xhigh_po sheet resistance
+    carries a factor that alterparam sets at each temperature, so the factor
+    reaches every res_xhigh_po, drawn or not. One 1.41 um unit read 17,982
+    Ohm, and 20,064 Ohm with the factor at 1.11662, which is the body times
+    the factor plus the unscaled heads.
+12. The unchanged core read 15.7 ppm/C with the sheet factor against 10.8 with
+    the length factor. Scaling l also scaled the kit's fixed 0.0592 um length
+    offset, which in the short tap units overstated the body change by about
+    2.4 % of the factor's excursion, 0.12 mV on vset at -20 C. R1/R0 was tuned
+    again with equal units (bandgap_tc, tt, schematic): 9.38 gave 41.7 ppm/C,
+    29/3 = 9.667 gave 10.6 ppm/C, and 9.96 stopped at the false operating
+    point of res_xhigh_po, which the bench failed. R1/R0 is 29/3.
 
 2 Array
 -------
@@ -534,3 +551,14 @@ from the schematic.
    and sf_cold, each at -20 and 85 C (macro, schematic, signoff sim at those
    two corners). The column is unchanged. The sf_cold run took 13,137
    accepted points and 53,037 iterations, against 10,476 and 48,989 before.
+
+11 Drawn core
+-------------
+
+1. The first placement left about 40 % of its bounding box empty (5,678
+   um2). The PNP array now sits beside the left end of the resistor row, level
+   with it, which gives 3,280 um2. The first GDS was clean in DRC and matched
+   in LVS.
+2. The core's own row first stopped with an error, because its deck never
+   uses {vdd}. The core has no supply pin, and its bench feeds it from a fixed
+   5 V through kit resistors, so the row gives that reason.
