@@ -166,8 +166,12 @@ corner. The findings and their state are listed in the following table.
      - shunt_entry with 148 uA added settles at 325 mV against a vset of 304 mV
        at ff_hot, against the 8 mV of load regulation that the plan budgets.
      - serious
-     - Open. More loop gain with both phase margins kept is the next repair.
-     - regulator_entry prints offset_mv at 0 and 148 uA
+     - Cascodes on the OTA pair, a longer mirror load and a wider sink raise the
+       DC gain 4 to 8 times. A lag network on the sink's gate node keeps the
+       crossing, and a kick from the boost's end into it keeps the light-load
+       entry under 3 us. vss_mem moves 1.7 to 4.0 mV from 2 to 150 uA.
+     - load_regulation (shunt_load) at every corner; phase_margin;
+       regulator_entry
    * - R19
      - In drowsy at ff_hot the off PMOS of the footer driver's last stages draw
        3.09 uA from vccd, more than the replica and the array leak there.
@@ -220,3 +224,45 @@ corner. The findings and their state are listed in the following table.
        nodes against the rails, and prints no margin on a failed check.
      - phase_margin
 
+
+3 Corners and crossings
+-----------------------
+
+The corners were closed and the crossings of the ranges were run after the
+whole circuit ran in CI. The findings of that work are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Whole circuit at ss_cold and sf_cold, -20 C: 512 of 512 bits read
+       inverted. One column alone read every bit right with a 0.02 ns step and
+       every bit inverted with the whole circuit's 20 ns maximum step, which
+       took the 1 ns sense strobe edge in 0.4 ns steps while the latch
+       regenerates within it.
+     - serious
+     - Each strobe edge is written as ten PWL corners 0.1 ns apart, as the
+       clock edges are. The column is unchanged.
+     - retention at every corner, -20 and 85 C
+   * - R27
+     - footer_resistance was judged at ss_cold alone (1.92 Ohm), but the
+       switch is worst hot: 2.41 Ohm at fs_hot and 2.44 Ohm at ff, 85 C,
+       1.62 V.
+     - minor
+     - 100 fingers of 5 um in place of 80. The row holds at every corner.
+     - footer_resistance at every corner; crossings
+   * - R28
+     - footer_peak at ff, -20 C, 1.98 V with low resistors (a crossing):
+       10.76 mA against the 10 mA row, because every current of the shaped
+       turn-on is largest there.
+     - minor
+     - A longer ballast brings it to 10.28 mA. Open, listed in the pending
+       list with its two attempts.
+     - crossings

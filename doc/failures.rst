@@ -562,3 +562,47 @@ from the schematic.
 2. The core's own row first stopped with an error, because its deck never
    uses {vdd}. The core has no supply pin, and its bench feeds it from a fixed
    5 V through kit resistors, so the row gives that reason.
+
+12 Load regulation
+------------------
+
+1. vss_mem rose 13.5 to 27.9 mV from 2 to 150 uA of sink current at the five
+   corners (shunt_entry, schematic), against the 8 mV of the plan. The OTA
+   gain was about 10 at ff_hot, where the input pair's output conductance at
+   L = 0.18 (8.2 uS) outweighed the load's (1.3 uS).
+2. Attempt 1, PMOS cascodes on the pair with their gates on vss (w=12 l=0.35):
+   3.1 to 9.0 mV, but the phase margin at 148 uA fell to 2 to 29 deg, because
+   the output pole fell below the crossing. At w=8 l=0.5 the pair kept only
+   35 mV of drain voltage at ff_hot and read 19.2 mV. The cascodes are w=12
+   l=0.25.
+3. Attempt 2, a lag network from the sink's gate node to vss (about 125 kOhm
+   and 4 pF), which holds the node near the old output resistance above
+   0.32 MHz: phase margin 62 to 79 deg, but fs_hot read 10.9 mV, because the
+   OTA output kept only 0.13 V of headroom under its tail. A sink of w=16 in
+   place of w=8 needs less drive and gave 5.4 mV at fs_hot and 6.3 mV at
+   ff_hot. A mirror load of L = 1 in place of 0.5 gave 4.0 mV at ff_hot. A
+   longer pair had no tail headroom at 1.62 V, and an lvt pair could not raise
+   the output to the 0.9 V that ss_cold needs.
+4. The lag network slowed the light-load entry to 3.31 to 3.74 us
+   (shunt_entry, iload 0). When the boost ends, the sink must drop about
+   40 uA, which took 15 to 20 mV of error through the lag network, and only
+   the 2 uA bleed brought vss_mem back up, at 13 mV/us. A 2 pF lag capacitor
+   gave 3.02 us at ff_hot with 51.1 deg, 185 kOhm with 2 pF gave 3.06 us with
+   52.0 deg at ss_cold, and a boost diverter gave 3.20 to 3.27 us. The fix is
+   a kick: an inverter on boost_n steps the lag node down through about
+   0.5 pF as the boost ends. 0.36 pF settled ff_hot in 3.005 us and 0.58 pF
+   settled ss_cold in 3.03 us. At 0.51 pF every corner settles in 1.64 to
+   2.92 us at both loads.
+5. With the kick inverter at L = 0.15, the operating point of shunt_entry at
+   sf_cold landed in a false state with vset at 166 mV. The inverter is at
+   L = 0.35. shunt_entry now reaches its operating point at the cold corners
+   by gmin stepping, which the deck checks, so item 1 of section 9 on direct
+   convergence no longer holds. shunt_loop needs operating-point guesses for
+   the cascode nodes, without which gmin stepping took 7 minutes at ff_hot.
+6. Final figures (schematic, signoff sim of each bench at each corner):
+   load regulation 1.73 to 3.95 mV (shunt_load), phase margin 64.9 to
+   81.4 deg (shunt_loop, three loads), entry 1.64 to 2.92 us (shunt_entry, 0
+   and 148 uA), set-point spread -11.1 to +22.2 mV at 3 sigma (setpoint, tt,
+   40 samples). The regulator now follows vset within 1 to 3 mV, so the reset
+   code sits near 305 mV at tt where the old -4.7 mV offset put it near
+   300 mV.
