@@ -20,7 +20,8 @@ macro: build
 	signoff sim $(CONFIG) macro --corner tt
 
 # ---------------------------------------------------------------- build
-STIMULI   := build/stimulus/macro.sp build/stimulus/sequencer_clock.sp build/stimulus/idle.sp
+STIMULI   := build/stimulus/macro.sp build/stimulus/sequencer_clock.sp build/stimulus/idle.sp \
+             build/stimulus/powerup_clock.sp
 
 build: build/gmid/nfet_01v8.csv build/sequencer/sequencer.sp $(STIMULI) layout
 
@@ -41,6 +42,9 @@ build/stimulus/sequencer_clock.sp: scripts/array_stimulus.py
 	$(PYTHON) scripts/array_stimulus.py --schedule macro --clock-only 49.5 10500 --out $@
 
 # pins held at their idle levels for the first millisecond
+build/stimulus/powerup_clock.sp: scripts/array_stimulus.py
+	$(PYTHON) scripts/array_stimulus.py --schedule macro --clock-only 10049.5 32000 --out $@
+
 build/stimulus/idle.sp: scripts/array_stimulus.py
 	$(PYTHON) scripts/array_stimulus.py --schedule array --start-ns 1e6 --out $@
 

@@ -50,9 +50,8 @@ iload vcc vss_mem dc {iload}
 * operating point left the reference off. The core guess is the cold VBE.
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
 .nodeset v(xbandgap.va)=0.765 v(xbandgap.vb)=0.765 v(vtap)=0.34
-.nodeset v(vss_mem)=0 v(xshunt.gate)=0 v(xshunt.xsink.drive)=0.2
-+ v(xshunt.xota.tail)=0.95 v(xshunt.xota.drainp)=0.95 v(xshunt.xota.drainn)=0.85
-+ v(xshunt.xota.mirror)=0.55 v(xshunt.xota.mgate)=0.67
+.nodeset v(vss_mem)=0 v(xshunt.gate)=0 v(xshunt.xota.mgate)=0.62
++ v(xshunt.xota.mirror)=0.62 v(xshunt.xsink.drive)=0.1
 
 * 10 ns steps read the settling within 5 ns of 2 ns steps, in a fifth of the time
 .tran 10n 6u

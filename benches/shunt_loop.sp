@@ -47,10 +47,8 @@ iload vcc vss_mem dc {iload}
 vinject fb vss_mem dc 0 ac 1
 
 * The bandgap and the regulator converge from these guesses at every corner.
-* Without them ss_cold fell back to a transient operating point, and without
-* the cascode nodes gmin stepping took 7 minutes at ff_hot.
+* Without them ss_cold fell back to a transient operating point.
 .nodeset v(vss_mem)=0.3 v(xota.mgate)=0.62 v(xota.mirror)=0.5 v(xsink.drive)=0.7
-.nodeset v(gate)=0.5 v(xsink.lag)=0.5 v(xota.tail)=1.05 v(xota.drainp)=0.9 v(xota.drainn)=0.9
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
 .nodeset v(xbandgap.va)=0.65 v(xbandgap.vb)=0.65 v(vtap)=0.34
 
@@ -60,8 +58,7 @@ set bias_nodes = ( vtap pbias ref_ok vset vss_mem gate
 + xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.ts xbandgap.xamp.tail
 + xbandgap.xamp.da xbandgap.xamp.vx xbandgap.xamp.cz xbandgap.xstartup.rt1
 + xbandgap.xstartup.vth xbandgap.xstartup.outc xtap.t0 xtap.u3
-+ xota.tail xota.drainp xota.drainn xota.mirror xota.mgate xsink.lag
-+ xsink.drive xsink.nref )
++ xota.tail xota.mirror xota.mgate xsink.drive xsink.nref )
 save v(vcc) v(fb) $bias_nodes
 
 * ---------------------------------------------------------------- operating point

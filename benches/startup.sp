@@ -50,15 +50,23 @@ if settle_us < 0
 end
 
 * ---------------------------------------------------------------- ref_ok
-* last sample with ref_ok below half the supply
-let low = v(ref_ok) lt 0.5 * supply
-let refok_us = 1e6 * vecmax(time * low)
+* High above half the supply once the supply passes 0.4 V, timed like
+* settle_us from the end of the ramp. It must rise once, so the first high
+* sample must follow the last low one.
+let high     = (v(ref_ok) gt 0.5 * v(vcc)) * (v(vcc) gt 0.4)
+let t_rise   = vecmax(time * (1 - high))
+let t_first  = vecmin(time + 1 - high)
+let refok_us = 1e6 * (t_rise - 10u)
 
 * ---------------------------------------------------------------- running state
 * A false state (PNPs off) settles too, so the level itself is checked.
 let vset_final_mv = 1000 * vfinal
 if vfinal < 0.25 | vfinal > 0.35 | okfinal < 0.5 * supply
   echo reference not in its running state
+  let settle_us = 1000
+end
+if t_first < t_rise
+  echo ref_ok rose and fell again before its final rise
   let settle_us = 1000
 end
 print settle_us refok_us vset_final_mv

@@ -1,5 +1,5 @@
 * ============================================================================
-* bandgap_startup.sp: VBE-referred start-up and ref_ok
+* bandgap_startup.sp: bandgap start-up and reference-ready flag
 * ============================================================================
 * Two actions start the core. While pgate sits near vcc the amplifier has no
 * tail current, so pgate is pulled down until the mirror carries about a
@@ -10,6 +10,16 @@
 * start-up and nothing jumps when the injection stops. A threshold on pgate
 * alone can let go in the state where only the resistors conduct (va near
 * 0.27 V), where the amplifier's offset decides the outcome.
+*
+* The comparator compares two VBEs whose currents both come from pgate, so it
+* tells the running state from the false one but not a core at a tenth of its
+* current from a settled one. ref_ok therefore waits on a timer that charges
+* only while the comparator reads ready and the core carries current. Its
+* charge current comes from the trickle, not from pgate, so an overshoot of
+* the core during the supply ramp does not shorten it. The delay of 3 to
+* 4.5 us lets the core's overshoot after the injection stops decay. It must
+* stay short, because a full-supply start at ss_cold raises ref_ok at 16.7 us
+* and the whole-circuit deck makes its first entry at 20 us.
 
 .subckt bandgap_startup vcc vss pgate va vb ref_ok
 
@@ -18,6 +28,12 @@
 xrt vcc rt1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=735
 xmnd rt1 rt1 vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* an eighth of the trickle, mirrored to vcc for the sources below
+xmtn rtp rt1 vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtd rtp rtp vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- dead core
 * det stays low while pgate is within a threshold of vcc. The pull-down is
@@ -47,8 +63,8 @@ xms1 vth pgate vcc vcc sky130_fd_pr__pfet_01v8
 + w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xqs vss vss vth sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* three more units once ref_ok is high, Vt ln(4) of hysteresis
-xmhys vth ref_ok vthx vss sky130_fd_pr__nfet_01v8
+* three more units once the comparator reads ready, Vt ln(4) of hysteresis
+xmhys vth on vthx vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xqsa vss vss vthx sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqsb vss vss vthx sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -76,23 +92,74 @@ xmpd1 outc rt1 pd1 vss sky130_fd_pr__nfet_01v8
 xmpd2 pd1  rt1 vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- ref_ok
-* weak pull-up, because outc rests near 1 V when high
-xmi1p inject outc vcc vcc sky130_fd_pr__pfet_01v8
-+ w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi1n inject outc vss vss sky130_fd_pr__nfet_01v8
-+ w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---------------------------------------------------------------- decision
+* outc is high at 0.67 V (fs_hot) to 1.33 V (sf_cold) and low near 0 V. The
+* gate is held against 35 nA from the trickle, so it switches near 0.45 V.
+* A ratioed inverter switched at outc = 0.25 V there and read a starved
+* comparator as ready. inject is high while the core is not ready.
+xmds inject rtp vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdn inject outc vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xmi2p ref_ok inject vcc vcc sky130_fd_pr__pfet_01v8
+xmonp on inject vcc vcc sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2n ref_ok inject vss vss sky130_fd_pr__nfet_01v8
+xmonn on inject vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- va injection
-* a tenth of the leg current while ref_ok is low
+* a tenth of the leg current until the comparator reads ready
 xmjs js pgate vcc vcc sky130_fd_pr__pfet_01v8
 + w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmjsw va ref_ok js vcc sky130_fd_pr__pfet_01v8
+xmjsw va on js vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- timer
+* 35 nA from the trickle, passed by a pgate source sized for 0.1 uA, so the
+* timer charges only once the core carries more than its 12 nA pull-down
+* (about a tenth of its current) and then at a rate the core cannot raise.
+xmtp tcore rtp vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmts tsrc pgate tcore vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtsw timer inject tsrc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* discharged at once while the comparator reads not ready
+xmtr timer inject vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* 12 nA, a twenty-fourth of the trickle
+xmtd1 timer rt1 td1 vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtd2 td1   rt1 td2 vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtd3 td2   rt1 vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* 50 fF, with about 25 fF of gates and junctions
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ---------------------------------------------------------------- ref_ok
+* Schmitt trigger, rising threshold 0.6 to 0.65 of vcc. The l=2 stacks keep
+* the crossing current of the slow input below 0.1 uA.
+xmsp1 sp   timer vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp2 late timer sp  vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn2 late timer sn  vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn1 sn   timer vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsfp sp   late  vss vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsfn sn   late  vcc vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* drives the sequencer input and its route
+xmop ref_ok late vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmon ref_ok late vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends bandgap_startup

@@ -1,5 +1,5 @@
 * ============================================================================
-* shunt_ota.sp: cascoded OTA of the shunt loop
+* shunt_ota.sp: five-transistor OTA of the shunt loop
 * ============================================================================
 
 .subckt shunt_ota vcc vss inp inn out pbias
@@ -24,33 +24,19 @@ xmtail11 tail    pbias vcc vcc sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 * L = 0.18 keeps |VGS| under 1.0 V at sf_cold, so the tail keeps 0.3 V at
 * 1.62 V, and the bodies sit on the tail for the same reason. The width is
 * set by matching against the loop. At w=24 the pair gives 3.9 mV of the
-* 5.2 mV offset sigma.
-* gm/ID 16 at 0.25 uA/um
-xminp drainp inp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.18
+* 5.2 mV offset sigma, and w=32 took the phase margin at ss_cold and
+* 150 uA down to 54 degrees.
+* gm/ID 16 at 0.25 uA/um, gm/gds 19 at tt and 14 at ff_hot
+xminp mirror inp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.18
 + nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
-xminn drainn inn tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.18
+xminn out    inn tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.18
 + nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
-
-* ---------------------------------------------------------------- cascodes
-* Gates on vss, so no bias is needed. The pair keeps its input level plus
-* its own VSG less the cascode's VSG, which at L = 0.25 is 0.13 V at ff_hot
-* and 0.17 V at ss_cold, and the output can still rise to 0.2 V below the
-* tail. The pair alone had gm/gds 14 at ff_hot, where vss_mem rose
-* 28 mV from 2 to 150 uA of sink current. The lag network in shunt_sink
-* keeps the loop's crossing where it was.
-* 0.5 uA/um, gm/gds 32 at ff_hot
-xmcascp mirror vss drainp tail sky130_fd_pr__pfet_01v8 w=12 l=0.25
-+ nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-xmcascn out    vss drainn tail sky130_fd_pr__pfet_01v8 w=12 l=0.25
-+ nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * ---------------------------------------------------------------- mirror load
-* The load sets the output resistance. The output falls to 0.22 V at ff_hot
-* and light load, and L = 1 took the load regulation there from 6.3 to 4.0 mV.
-* gm/ID 18 at 0.75 uA/um, gm/gds 153
-xmdiode mirror mgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+* gm/ID 20 at 0.75 uA/um, gm/gds 115
+xmdiode mirror mgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmload  out    mgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
+xmload  out    mgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The diode drain sits one native VGS below its gate, as the OTA output sits

@@ -166,12 +166,10 @@ corner. The findings and their state are listed in the following table.
      - shunt_entry with 148 uA added settles at 325 mV against a vset of 304 mV
        at ff_hot, against the 8 mV of load regulation that the plan budgets.
      - serious
-     - Cascodes on the OTA pair, a longer mirror load and a wider sink raise the
-       DC gain 4 to 8 times. A lag network on the sink's gate node keeps the
-       crossing, and a kick from the boost's end into it keeps the light-load
-       entry under 3 us. vss_mem moves 1.7 to 4.0 mV from 2 to 150 uA.
-     - load_regulation (shunt_load) at every corner; phase_margin;
-       regulator_entry
+     - Open after three attempts. Cascodes on the OTA pair, a longer mirror
+       load, a wider sink, a lag network and a kick from the boost's end gave
+       1.7 to 4.0 mV from 2 to 150 uA, but missed entry_settle (R29).
+     - load_regulation (shunt_load) at every corner
    * - R19
      - In drowsy at ff_hot the off PMOS of the footer driver's last stages draw
        3.09 uA from vccd, more than the replica and the array leak there.
@@ -189,15 +187,17 @@ corner. The findings and their state are listed in the following table.
      - Power-up with drowsy_req high at tt: ref_ok rises with the core at 0.13 of
        its current, and vss_mem settles 4.07 us after the entry.
      - serious
-     - Open.
-     - none yet
+     - ref_ok waits on a timer that charges from the trickle only while the
+       comparator reads ready and the core carries more than a tenth of its
+       current, 2.9 to 4.5 us after the comparator.
+     - powerup_entry at every corner; startup prints refok_us after the ramp
    * - R22
      - At fs_hot during the ramp ref_ok follows vcc while the core carries
        nothing, because the comparator output rests at 0.24 to 0.30 V.
      - serious
-     - Open. The whole-circuit deck waits 20 us before the first entry, so it
-       does not depend on ref_ok.
-     - none yet
+     - A decision stage after the comparator switches near 0.45 V against a
+       current from the trickle, and the timer above follows it.
+     - powerup_entry and startup, which fail a ref_ok that rises twice
    * - R23
      - The sequencer of kit gates at tt and -20 C took the wrong state at clock
        edges, so the boost never ended by count and drowsy_ack rose at once.
@@ -266,3 +266,16 @@ table.
      - A longer ballast brings it to 10.28 mA. Open, listed in the pending
        list with its two attempts.
      - crossings
+   * - R29
+     - The cascoded shunt loop of R18 met load regulation (1.73 to 3.95 mV) but
+       missed entry_settle in the whole circuit: 3.55 us at ss_cold.
+     - serious
+     - The plain OTA is kept. Load regulation stands in the pending list.
+     - load_regulation; entry_settle
+   * - R30
+     - leak_ratio at tt, 85 C read 4.04, 3.33 and 2.71 with the array unchanged,
+       because a fit can't tell a linear creep of vss_mem from leakage.
+     - minor
+     - The cells' capacitance to vss_mem is taken from the entry's rise and its
+       displacement current taken out of the hold current.
+     - leakage_ratio

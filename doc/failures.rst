@@ -107,6 +107,15 @@ schematic at tt unless a corner is named.
    run allows (signoff sim, tt, -20 C and 85 C side by side, about 55 CPU
    minutes each), against 7 CPU minutes in the plan for 20 us. Section 6 gives
    the cause and the repair.
+10. The leakage ratio at tt, 85 C read 4.04, then 3.33 and 2.71 in runs whose
+    array was unchanged (macro, schematic). vss_mem creeps by 1.4 mV
+    in the last microsecond of the hold, almost linearly, and a fit of the pin
+    charge as q0 + I t + C v can't tell a linear creep from leakage. The cells'
+    capacitance to vss_mem is now taken from the charge of the entry's rise from
+    0.6 to 0.9 of the set point, where displacement outweighs leakage by about
+    300 times, and the hold current is its mean less that capacitance times the
+    creep. The capacitance read -0.81 to -0.83 pF in three parts of the rise of
+    the same run, and the ratio read 7.79.
 
 3 Logic and benches
 -------------------
@@ -550,7 +559,8 @@ from the schematic.
    also read right), the whole circuit read 0 of 512 bits wrong at ss_cold
    and sf_cold, each at -20 and 85 C (macro, schematic, signoff sim at those
    two corners). The column is unchanged. The sf_cold run took 13,137
-   accepted points and 53,037 iterations, against 10,476 and 48,989 before.
+   accepted points and 53,037 iterations, against 10,476 and 48,989 before,
+   so only the rising strobe edge, on which the latch resolves, is now split.
 
 11 Drawn core
 -------------
@@ -603,6 +613,54 @@ from the schematic.
    load regulation 1.73 to 3.95 mV (shunt_load), phase margin 64.9 to
    81.4 deg (shunt_loop, three loads), entry 1.64 to 2.92 us (shunt_entry, 0
    and 148 uA), set-point spread -11.1 to +22.2 mV at 3 sigma (setpoint, tt,
-   40 samples). The regulator now follows vset within 1 to 3 mV, so the reset
-   code sits near 305 mV at tt where the old -4.7 mV offset put it near
+   40 samples). The regulator then followed vset within 1 to 3 mV, so the
+   reset code sat near 305 mV at tt where the old -4.7 mV offset put it near
    300 mV.
+7. In the whole circuit the same regulator missed entry_settle, a locked row:
+   3.55 us at ss_cold and 3.61 us at tt, -20 C, against 2.49 and 2.51 us with
+   the plain OTA (macro, schematic, signoff sim at tt and ss_cold with their
+   temperatures). The array's load and the sequencer's boost edges differ from
+   shunt_entry's, where ss_cold already read 2.92 us. The same run read 56 of
+   512 bits wrong at ss_cold, -20 C, in seven columns of every even row of the
+   inverse pattern, which the plain-OTA run at the same corner did not. The
+   regulator is back to the plain OTA, and load regulation stands in the
+   pending list after these three attempts. Its best figure with every locked
+   row met is that of the plain OTA, 13.4 to 27.8 mV (shunt_load, five
+   corners). The cascoded design reached 1.73 to 3.95 mV, so the next repair is
+   an entry that does not slow with the lag network, for example a kick that
+   scales with the sink current.
+
+13 Reference ready
+------------------
+
+1. ref_ok followed vcc through the supply ramp, at tt as well as the hot
+   corners. The comparator output rests at 0.24 to 0.30 V while the core
+   carries nothing, and the ratioed inverter after it switched near 0.25 V. A
+   decision stage against 35 nA from the trickle now switches near 0.45 V.
+   startup and powerup_entry fail a run in which ref_ok rises twice, and no run
+   of the new cell did.
+2. ref_ok rose with the core at a tenth of its current, because the
+   comparator sees two VBEs whose currents both come from pgate. A timer now
+   charges only while the comparator reads ready and the core carries more
+   than a tenth of its current, from the trickle, so the core's overshoot can't
+   shorten it. ref_ok comes 2.9 to 4.5 us after the comparator.
+3. Timers that failed first: charged from a pgate mirror, the core's overshoot
+   in the ff_hot ramp sped it up (8 us at tt, 5 us at ss_cold); enabled by a
+   separate level node, that node and inject floated near 0.3 V at vcc 0.8 V in
+   the fs_hot ramp; a long pgate source alone starved at fs_hot and stopped
+   the timer at 0.2 V.
+4. powerup_entry read 3.71, 3.9, 3.80, 2.53 and 2.93 us at the five corners
+   with the cascoded regulator of section 12, against the 3 us of its row, and
+   3.98 us at tt with ref_ok 1.6 us later. The boost kicked pbias by about
+   20 mV at both edges there. With the plain OTA it reads 2.46 to 2.91 us
+   (powerup_entry, schematic, signoff sim at the five corners), and ref_ok
+   rises 0.88 to 14.71 us after the ramp.
+5. The replica fed through the 10 Ohm of vcc made vcc ring by 5 mV and vss_mem
+   wander between 220 and 260 mV, because its copies carry displacement
+   currents too. powerup_entry feeds it from the ramp source.
+6. With a free-running clock the deck took 620 to 680 s and 29,000 points
+   (tt, ss_cold), about 70 points a cycle. Gating the clock with drowsy_ack
+   saved nothing, because the PWL source keeps its breakpoints. The clock now
+   runs from the end of the ramp to 32 us.
+7. The start-up at fs_hot settles in 5.42 us in place of 2.09 us, because the
+   old false ready had stopped the va injection early in the ramp.

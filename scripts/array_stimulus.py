@@ -7,6 +7,7 @@
     array_stimulus.py --schedule macro --out build/stimulus/macro.sp
     array_stimulus.py --schedule array --start-ns 1e6 --out build/stimulus/idle.sp
     array_stimulus.py --schedule macro --clock-only 49.5 10500 --out build/stimulus/sequencer_clock.sp
+    array_stimulus.py --schedule macro --clock-only 10049.5 32000 --out build/stimulus/powerup_clock.sp
 
 Each pattern is written row by row with vss_mem grounded, left idle, held in
 drowsy and read back. The checkerboard comes first and its inverse second. Bit c
@@ -57,9 +58,9 @@ class Schedule:
 # step spans the start of a clock edge, so each 0.5 ns clock edge is written
 # as five corners, each a breakpoint that keeps the step near 0.1 ns there.
 # The burst ends one cycle after the edge that raises drowsy_ack.
-# The sense latch regenerates within its strobe edge, from a tail that floats
-# near 0.9 V before it. At -20 C, 1.62 V, a 0.4 ns step there resolved every
-# read inverted, so each 1 ns strobe edge is written as ten corners too.
+# The sense latch regenerates within its rising strobe edge, from a tail that
+# floats near 0.9 V before it. At -20 C, 1.62 V, a 0.4 ns step there resolved
+# every read inverted, so each rising strobe edge is written as ten corners.
 SCHEDULES = {
     "array": Schedule(),
     "macro": Schedule(start_ns=3000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False,
@@ -86,15 +87,17 @@ class Pin:
         if level != self.changes[-1][1]:
             self.changes.append((time_ns, level))
 
-    def pwl_points(self, edge_ns, segments=1):
+    def pwl_points(self, edge_ns, segments=1, rising_only=False):
         """Corners of the waveform, each edge a straight line of edge_ns in
-        'segments' equal pieces; levels may be fractions of the supply."""
+        'segments' equal pieces, or only the rising edges where rising_only;
+        levels may be fractions of the supply."""
         points = [(0.0, float(self.changes[0][1]))]
         for time_ns, level in self.changes[1:]:
             start = points[-1][1]
             points.append((time_ns, start))
-            for piece in range(1, segments + 1):
-                share = piece / segments
+            pieces = segments if level > start or not rising_only else 1
+            for piece in range(1, pieces + 1):
+                share = piece / pieces
                 points.append((time_ns + share * edge_ns, start + share * (level - start)))
         return points
 
@@ -199,7 +202,7 @@ def format_deck(pins, windows, schedule, command, instance):
     ]
     for name, pin in pins.items():
         edge = {"clk": (schedule.clock_edge_ns, schedule.clock_segments),
-                "sae": (schedule.edge_ns, schedule.strobe_segments)}.get(name, (schedule.edge_ns, 1))
+                "sae": (schedule.edge_ns, schedule.strobe_segments, True)}.get(name, (schedule.edge_ns, 1))
         points = " ".join(f"{time:g}n {level_text(level)}" for time, level in pin.pwl_points(*edge))
         lines.append(f"vpin_{name} {name}_source 0 pwl({points})")
         lines.append(f"rpin_{name} {name}_source {name} {schedule.source_ohm:g}")

@@ -12,6 +12,8 @@ bench's post script in SIGNOFF_DIR, or on tables named on the command line:
 import os
 import sys
 
+import numpy as np
+
 import bit_errors
 import waveforms
 
@@ -21,6 +23,7 @@ SETPOINT_WINDOW = 0.5e-6
 CURRENT_WINDOW = 1.0e-6
 IDLE_WINDOW = 0.5e-6
 SETTLE_BAND = 5e-3
+RISE_SHARES = (0.6, 0.9)
 EXIT_LEVEL = 20e-3
 
 
@@ -63,10 +66,17 @@ def figures(table):
         leave.append(waveforms.fall_time_below(time, vss, exit_, EXIT_LEVEL))
 
     # vss_mem still creeps by a millivolt or so in the hold window, and the
-    # cells' displacement current would swamp their leakage at 27 C.
+    # cells' displacement current would swamp their leakage at 27 C. A creep
+    # that is close to linear can't be told from leakage by a fit, so the
+    # cells' capacitance to vss_mem is taken from the charge of the entry's
+    # rise, where displacement outweighs leakage by about 300 times.
     cells = table["i(vcells)"]
     idle = waveforms.steady_current(time, cells, vss, entries[0] - IDLE_WINDOW, entries[0])
-    hold = waveforms.steady_current(time, cells, vss, exits[0] - CURRENT_WINDOW, exits[0])
+    low, high = (share * setpoints[0] for share in RISE_SHARES)
+    coupling = waveforms.rise_capacitance(time, cells, vss, entries[0], low, high)
+    start, stop = exits[0] - CURRENT_WINDOW, exits[0]
+    creep = (float(np.interp(stop, time, vss)) - float(np.interp(start, time, vss))) / (stop - start)
+    hold = waveforms.mean_between(time, cells, start, stop) - coupling * creep
     if hold == 0:
         raise ValueError("no array current in the hold window")
     # The footer driver and the sequencer draw from vccd, so the bias is both pins.

@@ -82,6 +82,26 @@ def steady_current(time, current, voltage, start, stop):
     return float(solution[1] / (stop - start))
 
 
+def rise_capacitance(time, current, voltage, start, low, high):
+    """Charge through a pin while a node first rises from low to high after
+    start, over high - low. Where the pin's own DC current is small against
+    its displacement current, this is the capacitance from the pin to the
+    node."""
+    if not low < high:
+        raise ValueError(f"rise from {low:.4g} V to {high:.4g} V does not rise")
+    after = time >= start
+    starts = crossings(time[after], voltage[after], low, rising=True)
+    if not starts:
+        raise ValueError(f"the node never rises through {low:.4g} V after {start:.4g} s")
+    # from the sample before the first crossing, so that one step may pass both
+    tail = time >= time[max(int(np.searchsorted(time, starts[0])) - 1, 0)]
+    ends = crossings(time[tail], voltage[tail], high, rising=True)
+    if not ends:
+        raise ValueError(f"the node never rises through {high:.4g} V after {starts[0]:.4g} s")
+    charge = mean_between(time, current, starts[0], ends[0]) * (ends[0] - starts[0])
+    return charge / (high - low)
+
+
 def settle_time(time, values, start, stop, target, band):
     """Time after start from which values stay within band of target, up to stop.
     A signal still outside the band at stop gives stop - start."""

@@ -79,18 +79,52 @@ def test_leakage_ratio_is_idle_over_hold():
     assert result["leak_ratio"] == pytest.approx(0.25, rel=1e-3)
 
 
-def test_leakage_ratio_ignores_the_displacement_of_a_creeping_level():
-    table = synthetic(idle_ua=0.04, hold_ua=0.01)
+def creeping(table, creep, farad):
+    """The first hold's last microsecond creeps by 'creep', and the cells
+    carry the displacement current of 'farad' to vss_mem up to the exit."""
     time = table["time"]
     hold = (time > 6e-6) & (time < 7e-6)
-    creep = 3e-3 * (time - 6e-6) / 1e-6 + 1e-3 * np.sin(2 * np.pi * (time - 6e-6) / 0.4e-6)
-    table["v(vss_mem)"] = np.where(hold, 0.302 + creep, table["v(vss_mem)"])
-    # 1 pF from the cells to a node that creeps by 3 mV/us against 10 nA of leakage
-    displacement = 1e-12 * np.gradient(table["v(vss_mem)"], time)
-    table["i(vcells)"] = np.where(hold, table["i(vcells)"] - displacement, table["i(vcells)"])
-    plain_mean = waveforms.mean_between(time, table["i(vcells)"], 6e-6, 7e-6)
-    assert abs(plain_mean / -1e-8 - 1) > 0.1
-    assert macro_figures.figures(table)["leak_ratio"] == pytest.approx(4.0, rel=0.02)
+    after = (time >= 7e-6) & (time < 8e-6)
+    level = table["v(vss_mem)"]
+    # the exit's decay starts from the crept level, so that vss_mem is continuous
+    level = np.where(after, level * (1 + creep(1e-6) / 0.302), level)
+    table["v(vss_mem)"] = np.where(hold, 0.302 + creep(time - 6e-6), level)
+    # The exit's first sample is a step in this record, so the displacement
+    # stops a sample before it, where the circuit's footer has not yet moved.
+    displacement = farad * np.gradient(table["v(vss_mem)"], time)
+    table["i(vcells)"] = table["i(vcells)"] - np.where(time < 6.999e-6, displacement, 0.0)
+    return table
+
+
+def test_leakage_ratio_ignores_the_displacement_of_a_creeping_level():
+    # 1 pF from the cells to a node that creeps by 3 mV/us against 1 nA of
+    # leakage, after an entry that rises at 1 V/us
+    def wavy(span):
+        return 3e-3 * span / 1e-6 + 1e-3 * np.sin(2 * np.pi * span / 0.4e-6)
+
+    def straight(span):
+        return 3e-3 * span / 1e-6
+
+    for creep in (wavy, straight):
+        table = creeping(synthetic(settle=(0.3e-6, 1.5e-6), idle_ua=0.004, hold_ua=0.001), creep, 1e-12)
+        plain_mean = waveforms.mean_between(table["time"], table["i(vcells)"], 6e-6, 7e-6)
+        assert abs(plain_mean / -1e-9 - 1) > 1
+        assert macro_figures.figures(table)["leak_ratio"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_rise_capacitance_of_known_signals():
+    time = np.linspace(0, 4e-6, 4001)
+    level = np.clip(0.3 * (time - 1e-6) / 2e-6, 0, 0.3)
+    current = 1e-9 + 2e-12 * np.gradient(level, time)
+    assert waveforms.rise_capacitance(time, current, level, 0, 0.18, 0.27) == pytest.approx(2.0e-12, rel=0.01)
+    assert waveforms.rise_capacitance(time, -current, level, 0, 0.18, 0.27) == pytest.approx(-2.0e-12, rel=0.01)
+    assert waveforms.rise_capacitance(time, 2 * current, level, 0, 0.18, 0.27) == pytest.approx(4.0e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        waveforms.rise_capacitance(time, current, level, 0, 0.27, 0.18)
+    with pytest.raises(ValueError):
+        waveforms.rise_capacitance(time, current, level, 0, 0.18, 0.35)
+    with pytest.raises(ValueError):
+        waveforms.rise_capacitance(time, current, level, 3.5e-6, 0.18, 0.27)
 
 
 def test_steady_current_of_known_signals():

@@ -12,9 +12,9 @@
 * ---------------------------------------------------------------- step
 * A larger maximum step lets the predictor run far from the solution in quiet
 * stretches, which costs more iterations than it saves points. Each 0.5 ns
-* clock edge is written as five corners and each 1 ns sense strobe edge as
-* ten, so that no single step spans the start of an edge that a flip-flop or
-* the sense latch resolves on.
+* clock edge is written as five corners and each rising 1 ns sense strobe
+* edge as ten, so that no single step spans the start of an edge that a
+* flip-flop or the sense latch resolves on.
 .param tran_step = 1n  tran_max = 20n
 .csparam tran_step = {tran_step}
 .csparam tran_max  = {tran_max}
