@@ -23,13 +23,14 @@ cases=(
 # name | the bench's own sweep, which an --at on temperature would drop
 benches=(
     "macro|"
+    "powerup_entry|"
     "bandgap_tc|"
     "startup|"
     "startup_offset|--at offset=-0.005,0.005"
     "bandgap_loop|"
-    "powerup_entry|"
     "shunt_loop|--at iload=0.0,2.0e-5,1.48e-4"
     "shunt_entry|--at iload=0.0,1.48e-4"
+    "shunt_load|"
     "footer_exit|"
     "sequencer_cycles|"
 )

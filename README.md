@@ -50,14 +50,16 @@ The commands are listed in the following table.
 
 | Command | Effect |
 |---|---|
-| `make` | builds the gm/ID tables, the sequencer netlist and the stimuli, then runs the whole-circuit deck at tt (three runs side by side, at 27, -20 and 85 C) and prints its figures, in about 10 minutes |
-| `make check` | what CI runs: build, pytest, `signoff run signoff/housewren.toml`, then prints signoff/pending, in about 23 minutes on 8 cores |
+| `make` | builds the gm/ID tables, the sequencer netlist, the stimuli and the core's GDS, then runs the whole-circuit deck at tt (three runs side by side, at 27, -20 and 85 C) and prints its figures, in about 10 minutes |
+| `make check` | what CI runs: build, pytest, `signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, then prints signoff/pending |
+| `make crossings` | runs the shortest bench of each block at the crossings of the ranges, outside CI (crossings/run.sh), in about 20 minutes on 8 cores |
+| `make doc/bandgap_core_layout.png` | redraws the layout picture from the GDS |
 | `bash .ci/run` | installs make and patch if missing and the Python packages of requirements.txt, checks for the tools below and runs `make check` |
 
-The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog and signoff. The sky130A PDK is read from $PDK_ROOT.
+The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout and signoff. The sky130A PDK is read from $PDK_ROOT.
 
 ## 3 Layout of the project
 
-Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. The sequencer RTL is rtl/sequencer.sv with its testbench in tb/, and flow/synth.tcl maps it onto sky130_fd_sc_hd. scripts/ holds the gm/ID table builder, the stimulus writer and the measurement scripts, which have pytest tests in tests/. Design notes are in doc/: the review findings in design_review.rst and the design failures in failures.rst.
+Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. layout/bandgap_core.py draws the bandgap core with gdstk into build/layout/, and layout/plot_layout.py draws its picture. The sequencer RTL is rtl/sequencer.sv with its testbench in tb/, and flow/synth.tcl maps it onto sky130_fd_sc_hd. scripts/ holds the gm/ID table builder, the stimulus writer, the temperature bench's runner and the measurement scripts, which have pytest tests in tests/. Planted faults are patches in tests/faults/. crossings/ holds the crossing cases and their runner. Design notes are in doc/: the review findings in design_review.rst, the design failures in failures.rst and the crossing runs in crossings.rst.
 
 Measures written inside decks in ngspice's control language (settling in startup, shunt_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit and sequencer measures are Python with pytest tests. The leakage ratio's hold current is fitted against the drift of vss_mem; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it).
