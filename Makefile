@@ -43,7 +43,7 @@ build/stimulus/sequencer_clock.sp: scripts/array_stimulus.py
 
 # pins held at their idle levels for the first millisecond
 build/stimulus/powerup_clock.sp: scripts/array_stimulus.py
-	$(PYTHON) scripts/array_stimulus.py --schedule macro --clock-only 10049.5 32000 --out $@
+	$(PYTHON) scripts/array_stimulus.py --schedule macro --clock-only 10062 30000 --clock-ns 125 --out $@
 
 build/stimulus/idle.sp: scripts/array_stimulus.py
 	$(PYTHON) scripts/array_stimulus.py --schedule array --start-ns 1e6 --out $@

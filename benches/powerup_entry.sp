@@ -15,15 +15,16 @@ rsupply  supply vcc  10
 rdigital supply vccd 10
 
 * ---------------------------------------------------------------- clock
-* 10 MHz with the edges of the whole-circuit clock, from the end of the supply
-* ramp to 32 us, as a system clock that starts once its supply is up. ref_ok
-* rises 0.9 to 14.8 us after the ramp and drowsy_ack about 3.5 us later, and
-* each cycle costs about 70 time points, so the clock stops at 32 us.
+* 8 MHz, the low end of the clock range, where the synchroniser and the boost
+* take longest, from the end of the supply ramp to 30 us, as a system clock
+* that starts once its supply is up. ref_ok rises 0.9 to 14.8 us after the
+* ramp and drowsy_ack about 3.5 us later. Each cycle costs about 70 time
+* points, so the clock stops at 30 us.
 .include $ROOT/build/stimulus/powerup_clock.sp
 
 * ---------------------------------------------------------------- static pins
 * Reset released and drowsy requested from the start of the ramp, so the entry
-* waits for ref_ok alone. Reset code 8 and a 22-cycle boost.
+* waits for ref_ok alone. Reset code 8 and an 18-cycle boost, 2.25 us at 8 MHz.
 rrst   vccd rst_n      50
 rreq   vccd drowsy_req 50
 rtrim3 vcc  trim3 1k
@@ -33,7 +34,7 @@ rtrim0 0    trim0 1k
 rboost5 0    boost_cycles5 1k
 rboost4 vccd boost_cycles4 1k
 rboost3 0    boost_cycles3 1k
-rboost2 vccd boost_cycles2 1k
+rboost2 0    boost_cycles2 1k
 rboost1 vccd boost_cycles1 1k
 rboost0 0    boost_cycles0 1k
 
@@ -56,16 +57,16 @@ cw_ref ref_ok     0 5f
 .control
 set num_threads=1
 save v(vcc) v(vss_mem) v(ref_ok) v(drowsy_ack)
-tran $&tran_step 40u 0 $&tran_max
+tran $&tran_step 36u 0 $&tran_max
 rusage all
 
 * ---------------------------------------------------------------- levels
 * Averages over fixed windows, so none can fail and leave an old value.
-meas tran supply    avg v(vcc)        from=39u   to=40u
-meas tran vss_final avg v(vss_mem)    from=39u   to=40u
-meas tran vss_early avg v(vss_mem)    from=38u   to=38.5u
-meas tran ack_final avg v(drowsy_ack) from=39.5u to=40u
-meas tran ok_final  avg v(ref_ok)     from=39.5u to=40u
+meas tran supply    avg v(vcc)        from=35u   to=36u
+meas tran vss_final avg v(vss_mem)    from=35u   to=36u
+meas tran vss_early avg v(vss_mem)    from=34u   to=34.5u
+meas tran ack_final avg v(drowsy_ack) from=35.5u to=36u
+meas tran ok_final  avg v(ref_ok)     from=35.5u to=36u
 let vss_mv   = 1e3 * vss_final
 let drift_mv = 1e3 * abs(vss_final - vss_early)
 

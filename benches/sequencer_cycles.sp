@@ -5,7 +5,7 @@ sequencer boost length and acknowledge delay, transistor level
 
 .include $ROOT/benches/common/transient.sp
 
-.param stop_time = 10.5u
+.param stop_time = 9.5u
 .csparam stop_time = {stop_time}
 
 * ---------------------------------------------------------------- supply
@@ -20,8 +20,8 @@ vvccd vccd 0 {vdd}
 vrst rst_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
 rrst rst_source rst_n 50
 
-* two entries of 40 cycles, 10 cycles apart
-vreq req_source 0 pwl(0 0 1u 0 1.001u {vdd} 5u {vdd} 5.001u 0 6u 0 6.001u {vdd} 10u {vdd} 10.001u 0)
+* two entries of 36 cycles, 10 cycles apart
+vreq req_source 0 pwl(0 0 1u 0 1.001u {vdd} 4.6u {vdd} 4.601u 0 5.6u 0 5.601u {vdd} 9.2u {vdd} 9.201u 0)
 rreq req_source drowsy_req 50
 
 vref ref_source 0 pwl(0 0 0.5u 0 0.501u {vdd})

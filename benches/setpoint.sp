@@ -3,7 +3,7 @@
 * setpoint.sp: drowsy set point after a real entry
 * ============================================================================
 
-.param entry_us = 30
+.param entry_us = 20
 .include $ROOT/benches/common/regulator.sp
 
 vlink vcc supply 0
@@ -15,7 +15,7 @@ vtrim1 trim_drive1 0 0
 vtrim0 trim_drive0 0 0
 
 .option gmin=1e-15
-.tran 20n 36u
+.tran 20n 26u
 
 .control
 set num_threads=1
@@ -23,8 +23,8 @@ save v(vss_mem) v(vset)
 run
 
 * settled level
-meas tran vss_settled avg v(vss_mem) from=35u to=36u
-meas tran vset_settled avg v(vset) from=35u to=36u
+meas tran vss_settled avg v(vss_mem) from=25u to=26u
+meas tran vset_settled avg v(vset) from=25u to=26u
 let error_mv = (vss_settled - 0.3) * 1000
 let vset_mv = vset_settled * 1000
 print error_mv vset_mv

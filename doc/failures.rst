@@ -664,3 +664,23 @@ from the schematic.
    runs from the end of the ramp to 32 us.
 7. The start-up at fs_hot settles in 5.42 us in place of 2.09 us, because the
    old false ready had stopped the va injection early in the ramp.
+
+14 CI time
+----------
+
+1. CI of commit ee029e0 took 32.0 minutes wall on 8 cores, against the 30
+   minutes it must keep. The fifteen whole-circuit runs took 158 CPU minutes,
+   the trim search 26, powerup_entry 25, the set point 13 and the sequencer
+   deck 11. The set point and the trim search now enter drowsy at 20 us in
+   place of 30 us, 10 us after the supply ramp (the reference settles within
+   1 % 4.9 us after the ramp at tt). powerup_entry runs its clock at 8 MHz, the
+   low end of the clock range, from the end of the ramp to 30 us, and stops at
+   36 us. The sequencer deck's two entries last 36 cycles in place of 40. At
+   tt these took the set point from 12.8 to 8.8 CPU minutes, the trim search
+   from 26.2 to 20.1 and one powerup_entry run to about 4 minutes, and every
+   figure stayed met.
+2. Rejected: KLU and bypass in the set point and trim decks cut their time by
+   about half but sent 4 of the 40 samples to the false operating point of
+   res_xhigh_po (a value of 9e247 in the kit's resistor expression). A trim
+   sweep that began 3 us after the entry left code 15 unsettled by 0.9 mV in
+   every sample.

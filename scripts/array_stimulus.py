@@ -7,7 +7,7 @@
     array_stimulus.py --schedule macro --out build/stimulus/macro.sp
     array_stimulus.py --schedule array --start-ns 1e6 --out build/stimulus/idle.sp
     array_stimulus.py --schedule macro --clock-only 49.5 10500 --out build/stimulus/sequencer_clock.sp
-    array_stimulus.py --schedule macro --clock-only 10049.5 32000 --out build/stimulus/powerup_clock.sp
+    array_stimulus.py --schedule macro --clock-only 10062 30000 --clock-ns 125 --out build/stimulus/powerup_clock.sp
 
 Each pattern is written row by row with vss_mem grounded, left idle, held in
 drowsy and read back. The checkerboard comes first and its inverse second. Bit c
@@ -237,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--schedule", choices=sorted(SCHEDULES), default="array")
     parser.add_argument("--clock-only", nargs=2, type=float, metavar=("FIRST_EDGE_NS", "STOP_NS"),
                         help="write the schedule's clock alone, free running")
+    parser.add_argument("--clock-ns", type=float, help="clock period in place of the schedule's")
     parser.add_argument("--start-ns", type=float, help="time before the first write")
     parser.add_argument("--instance", default="xarray", help="name of the sram_array instance in the deck")
     parser.add_argument("--out", required=True)
@@ -245,6 +246,8 @@ def main(argv=None):
     schedule = SCHEDULES[args.schedule]
     if args.start_ns is not None:
         schedule = dataclasses.replace(schedule, start_ns=args.start_ns)
+    if args.clock_ns is not None:
+        schedule = dataclasses.replace(schedule, clock_ns=args.clock_ns)
     pins, windows = build_pins(schedule)
     command = " ".join(["--schedule", args.schedule]
                        + ([f"--start-ns {args.start_ns:g}"] if args.start_ns is not None else [])
@@ -252,6 +255,8 @@ def main(argv=None):
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     if args.clock_only:
         command += " --clock-only {:g} {:g}".format(*args.clock_only)
+        if args.clock_ns is not None:
+            command += f" --clock-ns {args.clock_ns:g}"
         with open(args.out, "w") as handle:
             handle.write(clock_deck(schedule, *args.clock_only, command))
         return 0

@@ -16,8 +16,8 @@ import waveforms
 CODES      = list(range(15, -1, -1))
 RESET_CODE = 8
 TARGET_MV  = 300.0
-ENTRY_US   = 30.0
-SWEEP_US   = 36.0
+ENTRY_US   = 20.0
+SWEEP_US   = 26.0
 CODE_US    = 1.5
 WINDOW_US  = 0.4
 SETTLE_MV  = 0.5

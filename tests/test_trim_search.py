@@ -94,7 +94,8 @@ def test_missing_short_or_garbled_waveforms_fail(tmp_path):
         trim_search.read_waveform(os.path.join(CASES, "trim_garbled.txt"), 0.02)
 
     time, volts = sweep(ramp_levels())
-    short = write_wrdata(tmp_path / "short.txt", time[time < 50.0], volts[time < 50.0])
+    cut = time < trim_search.stop_us() - 5.0
+    short = write_wrdata(tmp_path / "short.txt", time[cut], volts[cut])
     with pytest.raises(ValueError, match="before"):
         trim_search.read_waveform(short, trim_search.stop_us())
 
