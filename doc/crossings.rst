@@ -67,8 +67,9 @@ which CI does not run.
 Every figure below is from the schematic, with the drawn bandgap core
 extracted, from one run of crossings/run.sh on the circuits of commit 413fa62
 on 2026-12-23, with the bench list that commit ee029e0 holds.
-Each bench runs once at each case. The figures are listed in the following
-table, with the limit of each row.
+Each bench runs once at each case. powerup_entry then ran on a 10 MHz clock
+from the end of the ramp to 32 us, where CI now runs it at 8 MHz. The figures
+are listed in the following table, with the limit of each row.
 
 .. list-table::
    :header-rows: 1

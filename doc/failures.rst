@@ -684,3 +684,7 @@ from the schematic.
    res_xhigh_po (a value of 9e247 in the kit's resistor expression). A trim
    sweep that began 3 us after the entry left code 15 unsettled by 0.9 mV in
    every sample.
+3. CI of commit b3e510d, with those changes, still took 31.9 minutes wall
+   (1,912 s), 10 s less than before, and every configuration ended PASS or
+   OPEN. The saving measured bench by bench did not show in the whole run.
+   Open, in the pending list.

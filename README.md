@@ -13,34 +13,39 @@ Housewren-bias is the standby retention bias of a 256 kbit SRAM macro on SKY130.
 
 ## 1 Results
 
-The figures below are from the schematic, from `bash .ci/run` on a clean clone of commit d35299a on 2026-12-23 (`signoff run signoff/housewren.toml`, 22.8 minutes wall and 174 CPU minutes on 8 cores, ending SIGNOFF OPEN). No layout is drawn, so no figure is from an extracted netlist. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
+The figures below are from `bash .ci/run` on a clean clone of commit b3e510d on 2026-12-23 (`signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, 31.9 minutes wall on 8 cores). signoff/bandgap_core.toml ends SIGNOFF PASS and signoff/housewren.toml SIGNOFF OPEN. Every figure is from the schematic, with the drawn bandgap core extracted (capacitance only) wherever a bench holds it. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
-| tc (bandgap_tc) | at most 60 ppm/C | 10.8 ppm/C | tt |
-| setpoint_spread (setpoint) | -30 to 30 mV | -18.6 to +16.7 mV at 3 sigma | tt, 40 samples |
-| trim_residual (trim, stretch) | none | -4.8 to +5.4 mV at 3 sigma | tt, 40 samples |
-| startup (startup) | at most 30 us | 2.1 to 15.2 us | five corners |
-| bandgap_phase_margin (bandgap_loop) | at least 50 deg | 75.9 to 86.4 deg | five corners |
-| phase_margin (shunt_loop) | at least 50 deg | 56.1 to 89.6 deg | five corners, three iload points |
+| tc (bandgap_tc) | at most 60 ppm/C | 10.6 ppm/C | tt |
+| setpoint_spread (setpoint) | -30 to 30 mV | -13.1 to +18.6 mV at 3 sigma | tt, 40 samples |
+| trim_residual (trim, stretch) | none | -5.6 to +4.3 mV at 3 sigma | tt, 40 samples |
+| startup (startup) | at most 30 us | 3.4 to 15.2 us | five corners |
+| bandgap_phase_margin (bandgap_loop) | at least 50 deg | 75.7 to 86.2 deg | five corners |
+| phase_margin (shunt_loop) | at least 50 deg | 56.2 to 89.6 deg | five corners, three iload points |
 | psrr (supply_rejection, stretch) | at least 30 dB | 5.7 to 11.4 dB, missed | five corners |
-| function_typical (macro) | 290 to 310 mV | 299.4 mV | tt |
-| function_corners (macro) | 270 to 330 mV | 296.4 to 303.0 mV | five corners |
-| entry_settle (macro) | at most 3 us | 2.50 to 2.58 us | five corners |
-| exit (macro) | at most 50 ns | 5.8 to 8.8 ns | five corners |
-| retention (macro) | 0 bit errors | 0 at tt, ff_hot and fs_hot and at 85 C everywhere; 512 of 512 at ss_cold and sf_cold, -20 C, missed | five corners at -20 and 85 C |
-| leakage_ratio (macro) | at least 3 | 4.04 | tt, 85 C |
-| quiescent (macro, vcc_bias and vccd pins) | at most 40 uA | 28.1 uA | tt |
+| function_typical (macro) | 290 to 310 mV | 300.1 mV | tt |
+| function_corners (macro) | 270 to 330 mV | 297.0 to 303.9 mV | five corners |
+| entry_settle (macro) | at most 3 us | 2.49 to 2.59 us | five corners |
+| exit (macro) | at most 50 ns | 5.9 to 9.2 ns | five corners |
+| retention (macro) | 0 bit errors | 0 at every run | five corners at -20 and 85 C |
+| leakage_ratio (macro) | at least 3 | 7.79 | tt, 85 C |
+| quiescent (macro, vcc_bias and vccd pins) | at most 40 uA | 28.2 uA | tt |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 and 0 | Icarus |
+| core_balance (bandgap_core.toml, extracted core alone) | -10 to 10 mV | 1.65 to 6.52 mV | five corners |
 | sequencer_transistor_boost, _ack (project rows) | 21.9 to 22.1, 32 to 33 cycles | 22.000, 32.50 cycles | five corners at -20, 27 and 85 C |
-| startup_offset (project row) | at most 30 us | 2.1 to 15.7 us | five corners, -5 and +5 mV offsets |
+| startup_offset (project row) | at most 30 us | 3.2 to 15.7 us | five corners, -5 and +5 mV offsets |
+| powerup_entry (project row) | at most 3 us | 2.57 to 2.85 us | five corners |
 | vss_load (project row) | 145 to 155 pF | 149.8 pF | tt |
 | regulator_entry (project row) | at most 3 us | 0.27 to 2.26 us | five corners, 0 and 148 uA |
-| footer_peak, footer_exit_time (project rows) | at most 10 mA, 10 ns | 7.3 to 8.9 mA, 5.9 to 9.0 ns | five corners |
+| load_regulation (project row) | at most 8 mV | 13.4 to 27.8 mV, missed | five corners |
+| footer_peak, footer_exit_time (project rows) | at most 10 mA, 10 ns | 6.9 to 8.6 mA, 6.1 to 9.4 ns | five corners |
 | footer_driver_leak (project row) | at most 0.2 uA | 1.3 nA at most | five corners |
-| footer_resistance (project row) | at most 2 Ohm | 1.92 Ohm | ss_cold |
+| footer_resistance (project row) | at most 2 Ohm | 1.30 to 1.95 Ohm | five corners |
 
-The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It starts at full supply from initial conditions, writes a checkerboard, waits for the reference, enters drowsy, holds 5 us, exits and reads back, then repeats with the inverse, in 33.7 us. A run takes 7.9 to 9.5 CPU minutes (9.2 at tt), and the fifteen runs of CI are recorded in the design failures, section 6. The array reads every bit inverted at the two cold low-supply corners, because of the column's sense latch, which is open.
+Both planted faults are caught: the footer driver with a stage skipped fails footer_exit_time, and the layout with Q1's emitter contact moved fails LVS. Load regulation stands in the pending list after three attempts (design failures, section 12). The crossings of the ranges are in doc/crossings.rst, where two more cases stand in the pending list: the footer's peak current at ff, -20 C, 1.98 V and powerup_entry at ff, 85 C with high resistors.
+
+The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It starts at full supply from initial conditions, writes a checkerboard, waits for the reference, enters drowsy, holds 5 us, exits and reads back, then repeats with the inverse, in 33.7 us. A run took 10 to 11 minutes in CI, eight at a time on 8 cores. CI took 31.9 minutes, over the 30 minutes it must keep, and this stands in the pending list.
 
 ## 2 Use
 
@@ -62,4 +67,6 @@ The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog, M
 
 Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. layout/bandgap_core.py draws the bandgap core with gdstk into build/layout/, and layout/plot_layout.py draws its picture. The sequencer RTL is rtl/sequencer.sv with its testbench in tb/, and flow/synth.tcl maps it onto sky130_fd_sc_hd. scripts/ holds the gm/ID table builder, the stimulus writer, the temperature bench's runner and the measurement scripts, which have pytest tests in tests/. Planted faults are patches in tests/faults/. crossings/ holds the crossing cases and their runner. Design notes are in doc/: the review findings in design_review.rst, the design failures in failures.rst and the crossing runs in crossings.rst.
 
-Measures written inside decks in ngspice's control language (settling in startup, shunt_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit and sequencer measures are Python with pytest tests. The leakage ratio's hold current is fitted against the drift of vss_mem; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it).
+Measures written inside decks in ngspice's control language (settling in startup, shunt_entry, shunt_load, powerup_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit, trim, temperature-bench and sequencer scripts are Python with pytest tests. The leakage ratio's hold current is the mean cell current less the displacement current of the cells' capacitance to vss_mem, which is taken from the entry's rise; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it).
+
+ngspice drops the temperature coefficient of res_xhigh_po. bandgap_tc puts the kit's coefficient back by scaling the xhigh_po sheet resistance at each temperature. The other benches run without it at -20 and 85 C.
