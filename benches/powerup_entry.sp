@@ -18,8 +18,8 @@ rdigital supply vccd 10
 * 8 MHz, the low end of the clock range, where the synchroniser and the boost
 * take longest, from the end of the supply ramp to 30 us, as a system clock
 * that starts once its supply is up. ref_ok rises 0.9 to 14.8 us after the
-* ramp and drowsy_ack about 3.5 us later. Each cycle costs about 70 time
-* points, so the clock stops at 30 us.
+* ramp and drowsy_ack about 3.5 us later. Each cycle costs about 35 time
+* points (6,215 points in all at tt), so the clock stops at 30 us.
 .include $ROOT/build/stimulus/powerup_clock.sp
 
 * ---------------------------------------------------------------- static pins

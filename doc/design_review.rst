@@ -279,3 +279,23 @@ table.
      - The cells' capacitance to vss_mem is taken from the entry's rise and its
        displacement current taken out of the hold current.
      - leakage_ratio
+   * - R31
+     - CI took 31.9 minutes on 8 cores against 30. The clock bursts of the
+       whole-circuit deck cost 255 Newton iterations a cycle, most of them at
+       the ten PWL corners of each clock cycle.
+     - serious
+     - Each clock edge is one piece and each rising strobe edge five corners;
+       both fixes of R23 and R26 are replaced. The sequencer deck followed its
+       RTL at every corner and temperature with one, three and five pieces to
+       the edge, and the whole-circuit deck now fails a drowsy_ack that is
+       high at a request or does not rise once before the exit. The trim
+       search sweeps the nine codes around the reset code.
+     - sequencer_transistor_boost and _ack; retention at every corner; CI time
+   * - R32
+     - leak_ratio at tt, 85 C read 7.79, 13.0 and 6.42 in runs that differed
+       only in the clock's edges.
+     - minor
+     - Open. The hold current is the difference of two currents of about
+       1 nA while vss_mem creeps by 1.4 mV/us; the row (at least 3) holds in
+       each run.
+     - leakage_ratio

@@ -688,3 +688,42 @@ from the schematic.
    (1,912 s), 10 s less than before, and every configuration ended PASS or
    OPEN. The saving measured bench by bench did not show in the whole run.
    Open, in the pending list.
+4. A whole-circuit run at tt, stopped and resumed at the edges of its phases
+   (rising clock edges in five pieces, falling edges in one, strobe edges in
+   five), took 34,600 Newton iterations to the last read pass: 8,900 in each
+   entry's clock burst (255 a clock cycle), 5,800 in each read pass of 16
+   rows, 3,400 to 3,800 in each write pass, 3,200 from the start to the first
+   entry and under 200 in each hold. The clock edges and the rows, not the
+   quiet stretches, carry the run.
+5. Rejected: KLU alone, without bypass, in the set point deck. 3 of the 40
+   samples stopped at the false operating point of res_xhigh_po (an
+   expression value of 1.65e217), so KLU, not bypass, takes the deck there.
+6. Rejected: a 100 ns maximum step in the set point and trim decks, which
+   halved their time. The trim search's code-8 level moved by up to 0.60 mV
+   a sample, one sample's code changed, and the set point and the trim
+   search's code-8 level, the same circuit and code, then disagreed by up to
+   0.42 mV in place of 0.23 mV.
+7. Each clock edge is now one 0.5 ns line, and each rising strobe edge five
+   corners 0.2 ns apart. Every corner of a PWL source is a breakpoint, so no
+   step spans the start of an edge. The transistor sequencer deck gave 22 boost
+   cycles and 32.50 acknowledge cycles at all five corners and -20, 27 and
+   85 C with the rising clock edge in five, three and one pieces, and took
+   23,900, 21,700 and 18,100 iterations a run, against 29,400 with both edges
+   in five. The whole-circuit deck now checks drowsy_ack: low at each request,
+   rising once before the exit, and prints ack_us. All fifteen whole-circuit
+   runs read 512 bits without an error, with ack_us 3.275 us, and took 34,800
+   to 41,400 iterations (47,200 at tt before) and 8,270 CPU seconds in all,
+   eight at a time (9,540 in CI of b3e510d). powerup_entry at tt took 25,700
+   iterations in place of 42,500, and settled in 2.62 us.
+8. The trim search sweeps codes 12 down to 4, four codes either side of the
+   reset code, in place of all sixteen, and fails a sample whose nearest code
+   is an end of the sweep. Its 40 samples chose the same codes as the full
+   sweep, the untrimmed level moved by at most 0.14 mV, and the search took
+   1,270 CPU seconds in place of 1,690, eight at a time.
+9. leak_ratio at tt, 85 C read 7.79 in CI of b3e510d, 13.0 with the falling
+   clock edges in one piece and 6.42 with both, the array unchanged. The hold
+   current, 0.1 to 0.2 nA, is the difference between the mean cell current
+   and the displacement current of a 1.4 to 1.5 mV/us creep of vss_mem, each
+   about 1 nA, so the figure is known to about a factor of two. The row asks
+   for at least 3. Open: a hold long enough for vss_mem to stop creeping would give a
+   firmer figure.

@@ -50,23 +50,23 @@ class Schedule:
     clock_lead_ns: float = 225.0
     clock_cycles: int = 38
     clock_edge_ns: float = 1.0
-    clock_segments: int = 1
     strobe_segments: int = 1
 
 
-# The flip-flops of kit gates settle in the wrong state when a single time
-# step spans the start of a clock edge, so each 0.5 ns clock edge is written
-# as five corners, each a breakpoint that keeps the step near 0.1 ns there.
-# The burst ends one cycle after the edge that raises drowsy_ack.
+# Each clock edge is one straight 0.5 ns line. Its two corners are
+# breakpoints, so no time step spans the start of an edge, and the transistor
+# sequencer followed its RTL with one, three and five pieces to the edge at
+# every corner from -20 to 85 C (sequencer_cycles). One piece takes the fewest
+# points. The burst ends one cycle after the edge that raises drowsy_ack.
 # The sense latch regenerates within its rising strobe edge, from a tail that
 # floats near 0.9 V before it. At -20 C, 1.62 V, a 0.4 ns step there resolved
-# every read inverted, so each rising strobe edge is written as ten corners.
+# every read inverted, so each rising strobe edge is written as five corners,
+# which keep the step within 0.2 ns.
 SCHEDULES = {
     "array": Schedule(),
     "macro": Schedule(start_ns=3000.0, idle_ns=1000.0, hold_ns=5000.0, footer_pin=False,
                       first_entry_ns=20000.0, reset_ns=500.0, clock_ns=100.0, clock_lead_ns=25.0,
-                      clock_cycles=35, clock_edge_ns=0.5, clock_segments=5,
-                      strobe_segments=10),
+                      clock_cycles=35, clock_edge_ns=0.5, strobe_segments=5),
 }
 
 
@@ -87,15 +87,15 @@ class Pin:
         if level != self.changes[-1][1]:
             self.changes.append((time_ns, level))
 
-    def pwl_points(self, edge_ns, segments=1, rising_only=False):
-        """Corners of the waveform, each edge a straight line of edge_ns in
-        'segments' equal pieces, or only the rising edges where rising_only;
-        levels may be fractions of the supply."""
+    def pwl_points(self, edge_ns, rising_pieces=1):
+        """Corners of the waveform, each edge a straight line of edge_ns, a
+        rising edge in 'rising_pieces' equal pieces; levels may be fractions
+        of the supply."""
         points = [(0.0, float(self.changes[0][1]))]
         for time_ns, level in self.changes[1:]:
             start = points[-1][1]
             points.append((time_ns, start))
-            pieces = segments if level > start or not rising_only else 1
+            pieces = rising_pieces if level > start else 1
             for piece in range(1, pieces + 1):
                 share = piece / pieces
                 points.append((time_ns + share * edge_ns, start + share * (level - start)))
@@ -201,8 +201,8 @@ def format_deck(pins, windows, schedule, command, instance):
         "* control pins",
     ]
     for name, pin in pins.items():
-        edge = {"clk": (schedule.clock_edge_ns, schedule.clock_segments),
-                "sae": (schedule.edge_ns, schedule.strobe_segments, True)}.get(name, (schedule.edge_ns, 1))
+        edge = {"clk": (schedule.clock_edge_ns, 1),
+                "sae": (schedule.edge_ns, schedule.strobe_segments)}.get(name, (schedule.edge_ns, 1))
         points = " ".join(f"{time:g}n {level_text(level)}" for time, level in pin.pwl_points(*edge))
         lines.append(f"vpin_{name} {name}_source 0 pwl({points})")
         lines.append(f"rpin_{name} {name}_source {name} {schedule.source_ohm:g}")
@@ -225,7 +225,7 @@ def clock_deck(schedule, first_edge_ns, stop_ns, command):
     pin = Pin("clk", 0)
     clock_cycles(pin, first_edge_ns, int((stop_ns - first_edge_ns) // schedule.clock_ns), schedule.clock_ns)
     points = " ".join(f"{time:g}n {level_text(level)}"
-                      for time, level in pin.pwl_points(schedule.clock_edge_ns, schedule.clock_segments))
+                      for time, level in pin.pwl_points(schedule.clock_edge_ns))
     bar = "* " + "=" * 76
     return "\n".join([bar, f"* written by scripts/array_stimulus.py {command}", bar, "",
                       f"vpin_clk clk_source 0 pwl({points})",

@@ -3,7 +3,7 @@
 # macro_figures.py: whole-circuit figures from the macro run
 # ============================================================================
 """Read the tables that benches/macro.sp writes and print vss_mv, settle_us,
-exit_ns, leak_ratio, iq_ua and bit_errors as "name = number". Runs as the
+exit_ns, leak_ratio, iq_ua, ack_us and bit_errors as "name = number". Runs as the
 bench's post script in SIGNOFF_DIR, or on tables named on the command line:
 
     macro_figures.py [TABLE [RECORD]]
@@ -17,7 +17,8 @@ import numpy as np
 import bit_errors
 import waveforms
 
-VECTORS = ["v(vcc)", "v(drowsy_req)", "v(vss_mem)", "i(vcells)", "i(vbias)", "i(vdigital)", "v(ref_ok)"]
+VECTORS = ["v(vcc)", "v(drowsy_req)", "v(vss_mem)", "i(vcells)", "i(vbias)", "i(vdigital)", "v(ref_ok)",
+           "v(drowsy_ack)"]
 ENTRIES = 2
 SETPOINT_WINDOW = 0.5e-6
 CURRENT_WINDOW = 1.0e-6
@@ -40,6 +41,27 @@ def request_edges(table):
         if not entry < exit_:
             raise ValueError("an exit comes before its entry")
     return entries, exits
+
+
+def acknowledge_delays(table, entries, exits):
+    """Time from each request to drowsy_ack rising through half the supply.
+    The transistor sequencer must hold drowsy_ack low at the request and raise
+    it exactly once before the exit; a flip-flop that settles wrong breaks one
+    of the two."""
+    time = table["time"]
+    ack = table["v(drowsy_ack)"]
+    half = 0.5 * float(table["v(vcc)"].max())
+    rises = waveforms.crossings(time, ack, half, rising=True)
+    delays = []
+    for entry, exit_ in zip(entries, exits):
+        if float(np.interp(entry, time, ack)) >= half:
+            raise ValueError(f"drowsy_ack is high at the request at {entry * 1e6:.3f} us")
+        inside = [rise for rise in rises if entry < rise < exit_]
+        if len(inside) != 1:
+            raise ValueError(f"drowsy_ack rises {len(inside)} times between the request at "
+                             f"{entry * 1e6:.3f} us and its exit")
+        delays.append(inside[0] - entry)
+    return delays
 
 
 def figures(table):
@@ -89,6 +111,7 @@ def figures(table):
         "exit_ns": max(leave) * 1e9,
         "leak_ratio": abs(idle / hold),
         "iq_ua": abs(bias) * 1e6,
+        "ack_us": max(acknowledge_delays(table, entries, exits)) * 1e6,
     }
 
 

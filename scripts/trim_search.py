@@ -12,8 +12,11 @@ import waveforms
 
 # Codes step downward, because the sink pulls vss_mem down within a microsecond
 # while only the 2 uA bleed charges it up. The first code is applied from the
-# supply ramp, so the entry lands on it.
-CODES      = list(range(15, -1, -1))
+# supply ramp, so the entry lands on it. The sweep runs from four codes above
+# the reset code to four below, 24 mV either side, more than four times the
+# untrimmed sigma (5.3 mV in the 40 samples at tt). A sample whose nearest code
+# is an end of the sweep fails, because a code beyond it could be nearer.
+CODES      = list(range(12, 3, -1))
 RESET_CODE = 8
 TARGET_MV  = 300.0
 ENTRY_US   = 20.0
@@ -118,6 +121,12 @@ def pick_code(levels, target=TARGET_MV):
     return min(sorted(levels), key=lambda code: abs(levels[code] - target))
 
 
+def check_inside(code):
+    """A nearest code at an end of the sweep may not be the nearest of all."""
+    if code in (CODES[0], CODES[-1]):
+        raise ValueError(f"the nearest code, {code}, is an end of the sweep, and a code beyond it may be nearer")
+
+
 def check_log(text):
     """Raise on any line of the ngspice output that voids the run."""
     for line in text.splitlines():
@@ -151,10 +160,11 @@ def main():
             raise ValueError(f"ngspice exited with {result.returncode}")
         check_log(log)
         levels = code_levels_mv(*read_waveform(waveform, stop_us()))
+        code = pick_code(levels)
+        check_inside(code)
     except (OSError, ValueError) as error:
         raise SystemExit(f"trim_search: {error}") from None
 
-    code = pick_code(levels)
     print(f"untrimmed_mv = {levels[RESET_CODE] - TARGET_MV:.3f}")
     print(f"trim_code = {code}")
     print(f"residual_mv = {levels[code] - TARGET_MV:.3f}")

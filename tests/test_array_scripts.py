@@ -154,15 +154,17 @@ def test_pin_changes_out_of_order_fail():
         pin.set(5.0, 0)
 
 
-def test_rising_strobe_and_clock_edges_are_split_and_others_are_not():
+def test_rising_strobe_edges_alone_are_split():
     schedule = array_stimulus.SCHEDULES["macro"]
     pins, windows = array_stimulus.build_pins(schedule)
     text = array_stimulus.format_deck(pins, windows, schedule, "--schedule macro", "xarray")
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vpin_")}
     first = pins["sae"].changes[1][0]
-    assert f"{first:g}n 0 {first + 0.1:g}n {{0.1*vdd}}" in sources["vpin_sae"]
-    assert f"{first + 0.9:g}n {{0.9*vdd}} {first + 1:g}n {{vdd}}" in sources["vpin_sae"]
+    assert f"{first:g}n 0 {first + 0.2:g}n {{0.2*vdd}}" in sources["vpin_sae"]
+    assert f"{first + 0.8:g}n {{0.8*vdd}} {first + 1:g}n {{vdd}}" in sources["vpin_sae"]
     fall = pins["sae"].changes[2][0]
     assert f"{fall:g}n {{vdd}} {fall + 1:g}n 0 " in sources["vpin_sae"]
-    assert "{0.1*vdd}" not in sources["vpin_we"]
-    assert "{0.2*vdd}" in sources["vpin_clk"] and "{0.1*vdd}" not in sources["vpin_clk"]
+    assert "{0.2*vdd}" not in sources["vpin_we"]
+    rise = pins["clk"].changes[1][0]
+    assert f"{rise:g}n 0 {rise + 0.5:g}n {{vdd}} " in sources["vpin_clk"]
+    assert "*vdd}" not in sources["vpin_clk"]

@@ -15,15 +15,17 @@ VDD = 1.8
 
 
 def synthetic(settle=(1.5e-6, 1.5e-6), exit_tau=(5e-9, 5e-9), level=(0.302, 0.302),
-              idle_ua=1.2, hold_ua=0.3, bias_ua=25.0, digital_ua=2.0):
+              idle_ua=1.2, hold_ua=0.3, bias_ua=25.0, digital_ua=2.0, ack=(3.25e-6, 3.25e-6)):
     """Two entries at 2 and 10 us and exits at 7 and 15 us. vss_mem rises
-    linearly to its level in 'settle' seconds and decays exponentially on exit."""
+    linearly to its level in 'settle' seconds and decays exponentially on exit;
+    drowsy_ack rises 'ack' seconds after each request and falls at its exit."""
     time = np.arange(0, 18e-6, STEP)
     request = np.zeros_like(time)
     vss = np.zeros_like(time)
     cells = np.full_like(time, -idle_ua * 1e-6)
     bias = np.full_like(time, -40e-6)
     digital = np.full_like(time, -30e-6)
+    acknowledge = np.zeros_like(time)
     for index, (entry, exit_) in enumerate(((2e-6, 7e-6), (10e-6, 15e-6))):
         on = (time >= entry) & (time < exit_)
         request[on] = VDD
@@ -34,9 +36,11 @@ def synthetic(settle=(1.5e-6, 1.5e-6), exit_tau=(5e-9, 5e-9), level=(0.302, 0.30
         cells[on & (time > entry + 3e-6)] = -hold_ua * 1e-6
         bias[on & (time > entry + 3e-6)] = -bias_ua * 1e-6
         digital[on & (time > entry + 3e-6)] = -digital_ua * 1e-6
+        acknowledge[on & (time >= entry + ack[index])] = VDD
     return {"time": time, "v(vcc)": np.full_like(time, VDD), "v(drowsy_req)": request,
             "v(vss_mem)": vss, "i(vcells)": cells, "i(vbias)": bias,
-            "i(vdigital)": digital, "v(ref_ok)": np.full_like(time, VDD)}
+            "i(vdigital)": digital, "v(ref_ok)": np.full_like(time, VDD),
+            "v(drowsy_ack)": acknowledge}
 
 
 def test_known_figures():
@@ -49,6 +53,27 @@ def test_known_figures():
     assert result["exit_ns"] == pytest.approx(5 * np.log(302 / 20) + 0.5, abs=0.1)
     assert result["leak_ratio"] == pytest.approx(4.0, rel=1e-3)
     assert result["iq_ua"] == pytest.approx(27.0, rel=1e-3)
+    # the sampled acknowledge crosses half the supply half a step before its rise
+    assert result["ack_us"] == pytest.approx(3.25, abs=0.002)
+
+
+def test_slowest_acknowledge_in_both_orders():
+    assert macro_figures.figures(synthetic(ack=(3.4e-6, 1.9e-6)))["ack_us"] == pytest.approx(3.4, abs=0.002)
+    assert macro_figures.figures(synthetic(ack=(1.9e-6, 3.4e-6)))["ack_us"] == pytest.approx(3.4, abs=0.002)
+
+
+def test_acknowledge_high_at_request_missing_or_twice_fails():
+    table = synthetic()
+    table["v(drowsy_ack)"][(table["time"] > 9e-6) & (table["time"] <= 10e-6)] = VDD
+    with pytest.raises(ValueError, match="high at the request"):
+        macro_figures.figures(table)
+    table = synthetic(ack=(3.25e-6, 6e-6))
+    with pytest.raises(ValueError, match="rises 0 times"):
+        macro_figures.figures(table)
+    table = synthetic()
+    table["v(drowsy_ack)"][(table["time"] > 6e-6) & (table["time"] < 6.5e-6)] = 0
+    with pytest.raises(ValueError, match="rises 2 times"):
+        macro_figures.figures(table)
 
 
 def test_quiescent_sums_both_bias_pins():

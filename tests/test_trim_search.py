@@ -53,8 +53,10 @@ def pwl_level(line, time_us):
 def test_levels_of_a_known_sweep(tmp_path):
     path = write_wrdata(tmp_path / "vss_mem.txt", *sweep(ramp_levels(offset_mv=13.0)))
     levels = trim_search.code_levels_mv(*trim_search.read_waveform(path, trim_search.stop_us()))
-    for code, expected in ramp_levels(offset_mv=13.0).items():
-        assert levels[code] == pytest.approx(expected, abs=0.02)
+    expected = ramp_levels(offset_mv=13.0)
+    assert sorted(levels) == sorted(trim_search.CODES)
+    for code in trim_search.CODES:
+        assert levels[code] == pytest.approx(expected[code], abs=0.02)
 
 
 def test_pick_corrects_an_offset_in_the_right_direction():
@@ -118,9 +120,16 @@ def test_log_errors_fail():
 
 
 # ---------------------------------------------------------------- stimulus
-def test_codes_cover_every_code_once():
-    assert sorted(trim_search.CODES) == list(range(16))
-    assert trim_search.RESET_CODE in trim_search.CODES
+def test_codes_step_down_through_four_codes_either_side_of_reset():
+    assert trim_search.CODES == list(range(trim_search.RESET_CODE + 4, trim_search.RESET_CODE - 5, -1))
+
+
+def test_nearest_code_at_an_end_of_the_sweep_fails():
+    for code in trim_search.CODES[1:-1]:
+        trim_search.check_inside(code)
+    for code in (trim_search.CODES[0], trim_search.CODES[-1]):
+        with pytest.raises(ValueError, match="end of the sweep"):
+            trim_search.check_inside(code)
 
 
 def test_code_levels_bit_order():
@@ -187,14 +196,19 @@ def test_command_prints_the_residual(fake_ngspice, capsys):
     assert float(printed["residual_mv"]) == pytest.approx(-1.0, abs=0.02)
 
 
-@pytest.mark.parametrize("failure", ["exit code", "aborted", "no waveform"])
-def test_command_fails_when_the_simulation_fails(fake_ngspice, failure):
+@pytest.mark.parametrize("failure", ["exit code", "aborted", "no waveform", "high end", "low end"])
+def test_command_fails_when_the_simulation_fails(fake_ngspice, failure, tmp_path):
     if failure == "exit code":
         fake_ngspice.setenv("FAKE_CODE", "1")
     elif failure == "aborted":
         fake_ngspice.setenv("FAKE_LOG", os.path.join(CASES, "trim_aborted.txt"))
-    else:
+    elif failure == "no waveform":
         fake_ngspice.setenv("FAKE_WAVEFORM", "")
+    else:
+        # 25 mV off puts the nearest code of the sweep at its end
+        offset = -25.0 if failure == "high end" else 25.0
+        path = write_wrdata(tmp_path / "far.txt", *sweep(ramp_levels(offset_mv=offset)))
+        fake_ngspice.setenv("FAKE_WAVEFORM", str(path))
     with pytest.raises(SystemExit) as raised:
         trim_search.main()
     assert raised.value.code not in (0, None)

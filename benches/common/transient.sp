@@ -11,10 +11,10 @@
 
 * ---------------------------------------------------------------- step
 * A larger maximum step lets the predictor run far from the solution in quiet
-* stretches, which costs more iterations than it saves points. Each 0.5 ns
-* clock edge is written as five corners and each rising 1 ns sense strobe
-* edge as ten, so that no single step spans the start of an edge that a
-* flip-flop or the sense latch resolves on.
+* stretches, which costs more iterations than it saves points. Every corner
+* of a PWL source is a breakpoint, so no step spans the start of an edge. Each
+* rising 1 ns sense strobe edge is written as five corners, which keep the step
+* within 0.2 ns while the sense latch resolves.
 .param tran_step = 1n  tran_max = 20n
 .csparam tran_step = {tran_step}
 .csparam tran_max  = {tran_max}
