@@ -727,3 +727,8 @@ from the schematic.
    about 1 nA, so the figure is known to about a factor of two. The row asks
    for at least 3. Open: a hold long enough for vss_mem to stop creeping would give a
    firmer figure.
+10. CI of commit adaf7ad, with items 7 and 8, took 22.2 minutes wall on 8
+    cores (1,331 s) and ended SIGNOFF PASS for bandgap_core.toml and SIGNOFF
+    OPEN for housewren.toml. signoff/housewren.toml took 10,280 CPU seconds
+    in place of about 14,800, 7,150 of them in the fifteen whole-circuit runs.
+    Closed.

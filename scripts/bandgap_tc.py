@@ -5,22 +5,37 @@
 
 import os
 import re
-import subprocess
 import sys
+
+import command_bench
 
 SHEET   = "sw_sky130_fd_pr__res_xhigh_po_rs"
 SCALE   = "rsheet_scale"
 DECK    = "benches/bandgap_tc.sp"
 FIGURES = ("tc_ppm", "vset_mv", "pbias_unit_ua", "bias_ua")
 
-FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                     r"unable to open|^undefined parameter|no such vector|not found,",
-                     re.IGNORECASE)
+# alterparam reports a parameter that it can't find as "not found," and goes on
+FAILURE = re.compile(command_bench.FAILURE.pattern + r"|not found,", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S*parameters_res_\w+\.spice)\s*$", re.IGNORECASE)
 FIGURE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 # ---------------------------------------------------------------- kit parameters
+def replace_one_line(text, pattern, replace, what):
+    """text with the one line that matches pattern put through replace(match);
+    no match or more than one is an error that names 'what'."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            line = replace(match)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise ValueError(f"{what}: {found} lines, not one")
+    return "\n".join(lines) + "\n"
+
+
 def scaled_parameters(text):
     """The kit's resistor parameters, with the xhigh_po sheet resistance times SCALE.
 
@@ -29,36 +44,28 @@ def scaled_parameters(text):
     parameter that holds one while parsing, and alterparam then finds no line
     to change.
     """
-    lines, found = [f".param {SCALE} = 1"], 0
-    for line in text.splitlines():
-        if re.match(rf"^\s*\.param\s+{SHEET}\s*=", line, re.IGNORECASE):
-            nominal = re.search(r"\{([^}]*)\}", line)
-            if nominal is None:
-                raise ValueError(f"no braced value for {SHEET}: {line.strip()}")
-            line = f".param {SHEET} = {{({nominal.group(1)})*{SCALE}}}"
-            found += 1
-        lines.append(line)
-    if found != 1:
-        raise ValueError(f"{SHEET} is defined {found} times in the kit's parameters")
-    return "\n".join(lines) + "\n"
+    def scale(match):
+        nominal = re.search(r"\{([^}]*)\}", match.string)
+        if nominal is None:
+            raise ValueError(f"no braced value for {SHEET}: {match.string.strip()}")
+        return f".param {SHEET} = {{({nominal.group(1)})*{SCALE}}}"
+
+    pattern = re.compile(rf"^\s*\.param\s+{SHEET}\s*=", re.IGNORECASE)
+    return f".param {SCALE} = 1\n" + replace_one_line(text, pattern, scale, f"{SHEET} in the kit's parameters")
 
 
 def scaled_header(text, work):
     """The header with its resistor parameter file replaced by a scaled copy in work."""
-    lines, found = [], 0
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            with open(match.group(1)) as handle:
-                copy = os.path.join(work, "parameters_res_scaled.spice")
-                with open(copy, "w") as out:
-                    out.write(scaled_parameters(handle.read()))
-            line = f".include {copy}"
-            found += 1
-        lines.append(line)
-    if found != 1:
-        raise ValueError(f"the header includes {found} resistor parameter files")
-    return "\n".join(lines) + "\n"
+    copy = os.path.join(work, "parameters_res_scaled.spice")
+
+    def point_at_copy(match):
+        with open(match.group(1)) as handle:
+            scaled = scaled_parameters(handle.read())
+        with open(copy, "w") as out:
+            out.write(scaled)
+        return f".include {copy}"
+
+    return replace_one_line(text, INCLUDE, point_at_copy, "resistor parameter files in the header")
 
 
 # ---------------------------------------------------------------- deck
@@ -70,10 +77,9 @@ def deck(bench, header, netlist, root):
 
 
 def figures(log):
+    command_bench.check_log(log, FAILURE)
     values = {}
     for line in log.splitlines():
-        if FAILURE.search(line):
-            raise ValueError(f"ngspice: {line.strip()}")
         match = FIGURE.match(line)
         if match and match.group(1) in FIGURES:
             values[match.group(1)] = match.group(2)
@@ -85,31 +91,21 @@ def figures(log):
 
 # ---------------------------------------------------------------- run
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise SystemExit(f"bandgap_tc: {name} is not set")
-    work = os.environ["SIGNOFF_DIR"]
+    work, header, netlist = command_bench.signoff_paths("bandgap_tc")
     root = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
     try:
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = scaled_header(handle.read(), work)
+        with open(header) as handle:
+            scaled = scaled_header(handle.read(), work)
         header_path = os.path.join(work, "header_scaled.spice")
         with open(header_path, "w") as handle:
-            handle.write(header)
+            handle.write(scaled)
         with open(os.path.join(root, DECK)) as handle:
-            text = deck(handle.read(), header_path, os.environ["SIGNOFF_NETLIST"], root)
+            text = deck(handle.read(), header_path, netlist, root)
         path = os.path.join(work, "bandgap_tc.sp")
         with open(path, "w") as handle:
             handle.write(text)
-
-        result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        with open(os.path.join(work, "bandgap_tc.log"), "w") as handle:
-            handle.write(log)
-        if result.returncode != 0:
-            raise ValueError(f"ngspice exited with {result.returncode}")
-        values = figures(log)
+        values = figures(command_bench.run_ngspice(path, work, "bandgap_tc.log", FAILURE))
     except (OSError, ValueError) as error:
         raise SystemExit(f"bandgap_tc: {error}") from None
 

@@ -4,11 +4,10 @@
 # ============================================================================
 
 import os
-import re
-import subprocess
 import sys
 
 import waveforms
+from command_bench import check_log, run_ngspice, signoff_paths
 
 # Codes step downward, because the sink pulls vss_mem down within a microsecond
 # while only the 2 uA bleed charges it up. The first code is applied from the
@@ -26,9 +25,6 @@ WINDOW_US  = 0.4
 SETTLE_MV  = 0.5
 STEP_US    = 0.001
 WAVEFORM   = "vss_mem.txt"
-
-FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                     r"unable to open|^undefined parameter|no such vector", re.IGNORECASE)
 
 
 # ---------------------------------------------------------------- stimulus
@@ -127,38 +123,19 @@ def check_inside(code):
         raise ValueError(f"the nearest code, {code}, is an end of the sweep, and a code beyond it may be nearer")
 
 
-def check_log(text):
-    """Raise on any line of the ngspice output that voids the run."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise ValueError(f"ngspice: {line.strip()}")
-
-
 # ---------------------------------------------------------------- run
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise SystemExit(f"trim_search: {name} is not set")
-    work = os.environ["SIGNOFF_DIR"]
+    work, header, netlist = signoff_paths("trim_search")
     root = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
     path = os.path.join(work, "trim.sp")
     with open(path, "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
+        handle.write(deck(header, netlist, root))
 
     waveform = os.path.join(work, WAVEFORM)
     if os.path.exists(waveform):
         os.remove(waveform)
-    environment = dict(os.environ, ROOT=root)
-    result = subprocess.run(["ngspice", "-b", path], cwd=work, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, "trim.log"), "w") as handle:
-        handle.write(log)
-
     try:
-        if result.returncode != 0:
-            raise ValueError(f"ngspice exited with {result.returncode}")
-        check_log(log)
+        run_ngspice(path, work, "trim.log", env=dict(os.environ, ROOT=root))
         levels = code_levels_mv(*read_waveform(waveform, stop_us()))
         code = pick_code(levels)
         check_inside(code)

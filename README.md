@@ -13,7 +13,7 @@ Housewren-bias is the standby retention bias of a 256 kbit SRAM macro on SKY130.
 
 ## 1 Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit b3e510d on 2026-12-23 (`signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, 31.9 minutes wall on 8 cores). signoff/bandgap_core.toml ends SIGNOFF PASS and signoff/housewren.toml SIGNOFF OPEN. Every figure is from the schematic, with the drawn bandgap core extracted (capacitance only) wherever a bench holds it. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
+The figures below are from `bash .ci/run` on a clean clone of commit adaf7ad on 2026-12-23 (`signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, 22.2 minutes wall on 8 cores). signoff/bandgap_core.toml ends SIGNOFF PASS and signoff/housewren.toml SIGNOFF OPEN. Every figure is from the schematic, with the drawn bandgap core extracted (capacitance only) wherever a bench holds it. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
@@ -24,18 +24,18 @@ The figures below are from `bash .ci/run` on a clean clone of commit b3e510d on 
 | bandgap_phase_margin (bandgap_loop) | at least 50 deg | 75.7 to 86.2 deg | five corners |
 | phase_margin (shunt_loop) | at least 50 deg | 56.2 to 89.6 deg | five corners, three iload points |
 | psrr (supply_rejection, stretch) | at least 30 dB | 5.7 to 11.4 dB, missed | five corners |
-| function_typical (macro) | 290 to 310 mV | 300.1 mV | tt |
-| function_corners (macro) | 270 to 330 mV | 297.0 to 303.9 mV | five corners |
-| entry_settle (macro) | at most 3 us | 2.49 to 2.59 us | five corners |
-| exit (macro) | at most 50 ns | 5.9 to 9.2 ns | five corners |
+| function_typical (macro) | 290 to 310 mV | 299.6 mV | tt |
+| function_corners (macro) | 270 to 330 mV | 297.3 to 304.0 mV | five corners |
+| entry_settle (macro) | at most 3 us | 2.49 to 2.62 us | five corners |
+| exit (macro) | at most 50 ns | 6.0 to 9.2 ns | five corners |
 | retention (macro) | 0 bit errors | 0 at every run | five corners at -20 and 85 C |
-| leakage_ratio (macro) | at least 3 | 7.79 | tt, 85 C |
+| leakage_ratio (macro) | at least 3 | 6.42, known to about a factor of two | tt, 85 C |
 | quiescent (macro, vcc_bias and vccd pins) | at most 40 uA | 28.2 uA | tt |
 | sequencer_bench, sequencer_reset | 0 and 0 | 0 and 0 | Icarus |
 | core_balance (bandgap_core.toml, extracted core alone) | -10 to 10 mV | 1.65 to 6.52 mV | five corners |
 | sequencer_transistor_boost, _ack (project rows) | 21.9 to 22.1, 32 to 33 cycles | 22.000, 32.50 cycles | five corners at -20, 27 and 85 C |
 | startup_offset (project row) | at most 30 us | 3.2 to 15.7 us | five corners, -5 and +5 mV offsets |
-| powerup_entry (project row) | at most 3 us | 2.57 to 2.85 us | five corners |
+| powerup_entry (project row) | at most 3 us | 2.56 to 2.81 us | five corners |
 | vss_load (project row) | 145 to 155 pF | 149.8 pF | tt |
 | regulator_entry (project row) | at most 3 us | 0.27 to 2.26 us | five corners, 0 and 148 uA |
 | load_regulation (project row) | at most 8 mV | 13.4 to 27.8 mV, missed | five corners |
@@ -45,7 +45,7 @@ The figures below are from `bash .ci/run` on a clean clone of commit b3e510d on 
 
 Both planted faults are caught: the footer driver with a stage skipped fails footer_exit_time, and the layout with Q1's emitter contact moved fails LVS. Load regulation stands in the pending list after three attempts (design failures, section 12). The crossings of the ranges are in doc/crossings.rst, where two more cases stand in the pending list: the footer's peak current at ff, -20 C, 1.98 V and powerup_entry at ff, 85 C with high resistors.
 
-The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It starts at full supply from initial conditions, writes a checkerboard, waits for the reference, enters drowsy, holds 5 us, exits and reads back, then repeats with the inverse, in 33.7 us. A run took 10 to 11 minutes in CI, eight at a time on 8 cores. CI took 31.9 minutes, over the 30 minutes it must keep, and this stands in the pending list.
+The whole-circuit deck, benches/macro.sp, holds the bias, the 16 x 16 array with its periphery, the leakage replica and the sequencer as kit gates. It starts at full supply from initial conditions, writes a checkerboard, waits for the reference, enters drowsy, holds 5 us, exits and reads back, then repeats with the inverse, in 33.7 us. Its clock runs at 10 MHz with 0.5 ns edges from shortly before each request until one cycle after drowsy_ack, and the deck fails a drowsy_ack that is high at a request or does not rise once before the exit (ack_us, 3.275 us at every run). A run took 7.5 to 8.5 minutes in CI, eight at a time on 8 cores, and the fifteen runs took 7,150 of the 10,280 CPU seconds of signoff/housewren.toml.
 
 ## 2 Use
 
@@ -55,7 +55,7 @@ The commands are listed in the following table.
 
 | Command | Effect |
 |---|---|
-| `make` | builds the gm/ID tables, the sequencer netlist, the stimuli and the core's GDS, then runs the whole-circuit deck at tt (three runs side by side, at 27, -20 and 85 C) and prints its figures, in about 10 minutes |
+| `make` | builds the gm/ID tables, the sequencer netlist, the stimuli and the core's GDS, then runs the whole-circuit deck at tt (three runs side by side, at 27, -20 and 85 C) and prints its figures, in about 9 minutes |
 | `make check` | what CI runs: build, pytest, `signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, then prints signoff/pending |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges, outside CI (crossings/run.sh), in about 20 minutes on 8 cores |
 | `make doc/bandgap_core_layout.png` | redraws the layout picture from the GDS |
@@ -67,6 +67,6 @@ The machine image must provide ngspice, Yosys with read_slang, Icarus Verilog, M
 
 Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. layout/bandgap_core.py draws the bandgap core with gdstk into build/layout/, and layout/plot_layout.py draws its picture. The sequencer RTL is rtl/sequencer.sv with its testbench in tb/, and flow/synth.tcl maps it onto sky130_fd_sc_hd. scripts/ holds the gm/ID table builder, the stimulus writer, the temperature bench's runner and the measurement scripts, which have pytest tests in tests/. Planted faults are patches in tests/faults/. crossings/ holds the crossing cases and their runner. Design notes are in doc/: the review findings in design_review.rst, the design failures in failures.rst and the crossing runs in crossings.rst.
 
-Measures written inside decks in ngspice's control language (settling in startup, shunt_entry, shunt_load, powerup_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit, trim, temperature-bench and sequencer scripts are Python with pytest tests. The leakage ratio's hold current is the mean cell current less the displacement current of the cells' capacitance to vss_mem, which is taken from the entry's rise; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it).
+Measures written inside decks in ngspice's control language (settling in startup, shunt_entry, shunt_load, powerup_entry and footer_exit, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit, trim, temperature-bench and sequencer scripts are Python with pytest tests. The leakage ratio's hold current is the mean cell current less the displacement current of the cells' capacitance to vss_mem, which is taken from the entry's rise; below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it). At 85 C the hold current is 0.1 to 0.2 nA, the difference of two currents of about 1 nA while vss_mem still creeps by about 1.4 mV/us, so the figure is known to about a factor of two: it read 7.79, 13.0 and 6.42 in runs that differed only in the clock's edges (design failures, section 14).
 
 ngspice drops the temperature coefficient of res_xhigh_po. bandgap_tc puts the kit's coefficient back by scaling the xhigh_po sheet resistance at each temperature. The other benches run without it at -20 and 85 C.
