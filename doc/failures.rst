@@ -731,4 +731,5 @@ from the schematic.
     cores (1,331 s) and ended SIGNOFF PASS for bandgap_core.toml and SIGNOFF
     OPEN for housewren.toml. signoff/housewren.toml took 10,280 CPU seconds
     in place of about 14,800, 7,150 of them in the fifteen whole-circuit runs.
-    Closed.
+    CI of afb841b, which shares the command benches' ngspice run, gave the
+    same figures in 24.2 minutes (1,451 s). Closed.

@@ -13,7 +13,7 @@ Housewren-bias is the standby retention bias of a 256 kbit SRAM macro on SKY130.
 
 ## 1 Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit adaf7ad on 2026-12-23 (`signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, 22.2 minutes wall on 8 cores). signoff/bandgap_core.toml ends SIGNOFF PASS and signoff/housewren.toml SIGNOFF OPEN. Every figure is from the schematic, with the drawn bandgap core extracted (capacitance only) wherever a bench holds it. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
+The figures below are from `bash .ci/run` on a clean clone of commit afb841b on 2026-12-23 (`signoff run` on signoff/bandgap_core.toml and signoff/housewren.toml, 24.2 minutes wall on 8 cores; the CI of adaf7ad gave the same figures in 22.2 minutes). signoff/bandgap_core.toml ends SIGNOFF PASS and signoff/housewren.toml SIGNOFF OPEN. Every figure is from the schematic, with the drawn bandgap core extracted (capacitance only) wherever a bench holds it. The Verilog-A model and the sequencer flow are not built, so their rows stand in signoff/pending.
 
 | Row | Limit | Figure | Runs |
 |---|---|---|---|
