@@ -688,7 +688,10 @@ from the schematic.
    (1,912 s), 10 s less than before, and every configuration ended PASS or
    OPEN. The saving measured bench by bench did not show in the whole run.
    Open, in the pending list.
-4. A whole-circuit run at tt, stopped and resumed at the edges of its phases
+4. Items 4 to 9 come from `signoff sim` runs of the schematic, with the
+   extracted core where a bench holds it, on working copies of a5393bf with
+   each change applied, up to eight runs at a time.
+   A whole-circuit run at tt, stopped and resumed at the edges of its phases
    (rising clock edges in five pieces, falling edges in one, strobe edges in
    five), took 34,600 Newton iterations to the last read pass: 8,900 in each
    entry's clock burst (255 a clock cycle), 5,800 in each read pass of 16
@@ -725,8 +728,8 @@ from the schematic.
    current, 0.1 to 0.2 nA, is the difference between the mean cell current
    and the displacement current of a 1.4 to 1.5 mV/us creep of vss_mem, each
    about 1 nA, so the figure is known to about a factor of two. The row asks
-   for at least 3. Open: a hold long enough for vss_mem to stop creeping would give a
-   firmer figure.
+   for at least 3. Open: a hold long enough for vss_mem to stop creeping
+   would give a firmer figure.
 10. CI of commit adaf7ad, with items 7 and 8, took 22.2 minutes wall on 8
     cores (1,331 s) and ended SIGNOFF PASS for bandgap_core.toml and SIGNOFF
     OPEN for housewren.toml. signoff/housewren.toml took 10,280 CPU seconds
