@@ -28,15 +28,10 @@ RISE_SHARES = (0.6, 0.9)
 EXIT_LEVEL = 20e-3
 
 
-def half_supply(table):
-    """The logic threshold of the run: half the highest supply."""
-    return 0.5 * float(table["v(vcc)"].max())
-
-
 def request_edges(table):
     """Entry and exit times of drowsy_req at half the supply; exactly ENTRIES of each."""
     time = table["time"]
-    half = half_supply(table)
+    half = 0.5 * float(table["v(vcc)"].max())
     request = table["v(drowsy_req)"]
     entries = waveforms.crossings(time, request, half, rising=True)
     exits = waveforms.crossings(time, request, half, rising=False)
@@ -55,7 +50,7 @@ def acknowledge_delays(table, entries, exits):
     of the two."""
     time = table["time"]
     ack = table["v(drowsy_ack)"]
-    half = half_supply(table)
+    half = 0.5 * float(table["v(vcc)"].max())
     rises = waveforms.crossings(time, ack, half, rising=True)
     delays = []
     for entry, exit_ in zip(entries, exits):
@@ -76,7 +71,7 @@ def figures(table):
 
     # The run means nothing if the reference is not up at entry or the footer
     # does not hold vss_mem down in active mode.
-    half = half_supply(table)
+    half = 0.5 * float(table["v(vcc)"].max())
     for entry in entries:
         if waveforms.mean_between(time, table["v(ref_ok)"], entry - IDLE_WINDOW, entry) < half:
             raise ValueError(f"ref_ok is low before the entry at {entry * 1e6:.3f} us")
