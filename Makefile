@@ -11,7 +11,7 @@ SEQ_PORTS := vccd vss clk rst_n drowsy_req ref_ok boost_cycles5 boost_cycles4 bo
 CONFIG    := signoff/housewren.toml
 CONFIGS   := signoff/bandgap_core.toml $(CONFIG)
 
-.PHONY: all build layout macro check test signoff crossings datasheet-plots model-records flow clean
+.PHONY: all build layout macro check test signoff crossings datasheet-plots model-records flow bitcell-cap clean
 
 # ---------------------------------------------------------------- typical run
 all: macro
@@ -76,6 +76,13 @@ PLOT_BENCHES := macro bandgap_tc shunt_loop setpoint
 datasheet-plots: build
 	for bench in $(PLOT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	$(PYTHON) scripts/datasheet_plots.py --runs build/signoff --out doc
+
+# ---------------------------------------------------------------- cell capacitance
+# one bitcell and the replica in hold at tt, outside CI, into build/bitcell_cap
+bitcell-cap:
+	mkdir -p build/bitcell_cap
+	cd build/bitcell_cap && PDK_ROOT=$(PDK_ROOT) ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/bitcell_cap.sp > bitcell_cap.log 2>&1; \
+	status=$$?; grep -E "^(cell|cells|replica)_[a-z]+_[fp]f = " bitcell_cap.log; grep "^Error" bitcell_cap.log; exit $$status
 
 # ---------------------------------------------------------------- sequencer flow
 # stock OpenROAD flow into build/flow; FLOW_MAX_CORES=8 lets a free host use more cores

@@ -9,15 +9,17 @@ bandgap amplifier loop gain
 * signal drives the inputs, and a second amplifier presents the input load
 * to va and vb.
 
+.include $ROOT/cells/parents/wire_loads.sp
+
 * ---------------------------------------------------------------- supply
 vsupply vsrc 0 {vdd}
 rsupply vsrc vcc 10
 
 * ---------------------------------------------------------------- bandgap from its leaves
 xcore    va  vb  0                          bandgap_core
-xamp     vcc 0   inp   inn   pgate          bandgap_amp
+xamp     vcc 0   inp   inn   pgate inject   bandgap_amp
 xmirror  vcc pgate va  vb    vtap pbias     bandgap_mirror
-xstartup vcc 0   pgate va    vb   ref_ok    bandgap_startup
+xstartup vcc 0   pgate va    vb   ref_ok inject bandgap_startup
 xtap     vcc 0   vtap trim3 trim2 trim1 trim0 vset trim_tap
 
 * ---------------------------------------------------------------- break
@@ -29,11 +31,11 @@ vtestp testp 0 dc 0 ac 0.5
 vtestn testn 0 dc 0 ac 0.5 180
 
 * input load of the amplifier on va and vb
-xinload  vcc 0   vb    va    pdummy         bandgap_amp
+xinload  vcc 0   vb    va    pdummy inject  bandgap_amp
 
 * The op starts afresh and can stop where the start-up sits mid-way, so it
 * is started in the running state; the state is checked below.
-.nodeset v(xstartup.inject)=0 v(xstartup.outc)=1 v(va)=0.7 v(vb)=0.7 v(pgate)=0.6
+.nodeset v(inject)=0 v(xstartup.outc)=1 v(va)=0.7 v(vb)=0.7 v(pgate)=0.6
 
 * reset code 8 through 1 kOhm
 rtrim3 vcc trim3 1k
@@ -47,6 +49,16 @@ xpbload pbload pbias vcc vcc sky130_fd_pr__pfet_01v8
 vpbload pbload 0 0
 cw_vset vset 0 50f
 cw_ref_ok ref_ok 0 5f
+
+* ---------------------------------------------------------------- wire estimates
+* as in bandgap and housewren_bias, va and vb on the core's side of the break
+cwire_pgate  pgate  0 {wire_pgate}
+cwire_va     va     0 {wire_va}
+cwire_vb     vb     0 {wire_vb}
+cwire_vtap   vtap   0 {wire_vtap}
+cwire_vset   vset   0 {wire_vset}
+cwire_pbias  pbias  0 {wire_pbias}
+cwire_ref_ok ref_ok 0 {wire_ref_ok}
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ bandgap temperature coefficient at the reset code
 * can't reach it. scripts/bandgap_tc.py runs this deck with a copy of the
 * kit's resistor parameters in which the sheet resistance carries the factor.
 
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/bandgap.sp
 
 * ---------------------------------------------------------------- supply
@@ -36,8 +37,14 @@ rtrim0 p0 trim0 1k
 xpbload pbload pbias vcc vcc sky130_fd_pr__pfet_01v8
 + w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
 vpbload pbload 0 0.6
-* OTA input gate and route, estimates
+* OTA input gate, estimate
 cw_vset vset 0 50f
+
+* ---------------------------------------------------------------- wire estimates
+* as in housewren_bias
+cwire_vtap   vtap   0 {wire_vtap}
+cwire_vset   vset   0 {wire_vset}
+cwire_pbias  pbias  0 {wire_pbias}
 
 * ---------------------------------------------------------------- pbias unit
 * one pfet_01v8 w=2 l=2 at |VDS| = 0.3 V, the unit that other blocks mirror
@@ -49,8 +56,9 @@ xpbunit pbunit pbias vcc vcc sky130_fd_pr__pfet_01v8
 * Every op after reset starts afresh, and gmin stepping can stop on the
 * equilibrium where the start-up comparator sits mid-way. The hint starts it
 * in the running state, and the check below still rejects any other state.
-.nodeset v(xbandgap.xstartup.inject)=0 v(xbandgap.xstartup.outc)=1
+.nodeset v(xbandgap.inject)=0 v(xbandgap.xstartup.outc)=1
 + v(xbandgap.va)=0.7 v(xbandgap.vb)=0.7 v(xbandgap.pgate)=0.6
++ v(xbandgap.xamp.vx)=0.55 v(xbandgap.xamp.da)=0.52
 
 * default tolerances leave 0.3 mV of noise on vset, as large as the drift
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14

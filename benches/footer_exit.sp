@@ -3,6 +3,8 @@ footer exit discharge
 * footer_exit.sp: vss_mem discharge through the footer at exit
 * ============================================================================
 
+.include $ROOT/cells/parents/wire_loads.sp
+
 * The replica copies its single devices' currents, gmin included.
 .option gmin=1e-15
 
@@ -23,6 +25,10 @@ xfooter vccd 0 footer_mem footer_on footer
 xreplica vcc vss_mem 0 leakage_replica
 xcarray  vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 .ic v(vss_mem)=0.342
+
+* wire estimates, as in housewren_bias
+cwire_footer_on footer_on 0 {wire_footer_on}
+cwire_vss_mem   vss_mem   0 {wire_vss_mem}
 
 * ---------------------------------------------------------------- drowsy footer
 * held off at the top of the trim range, on a supply of its own

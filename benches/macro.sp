@@ -3,6 +3,7 @@ macro: whole circuit, checkerboard retention through two drowsy entries
 * macro.sp: whole-circuit drowsy entry, hold, exit and read back
 * ============================================================================
 
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/housewren_bias.sp
 .include $ROOT/cells/parents/bandgap.sp
 .include $ROOT/cells/parents/shunt_regulator.sp

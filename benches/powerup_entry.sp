@@ -3,6 +3,7 @@ drowsy entry at power-up, reference ready to vss_mem settled
 * powerup_entry.sp: drowsy entry requested through the supply ramp
 * ============================================================================
 
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/housewren_bias.sp
 .include $ROOT/cells/parents/bandgap.sp
 .include $ROOT/cells/parents/shunt_regulator.sp
@@ -44,7 +45,7 @@ xbias vcc vccd 0 vss_mem trim3 trim2 trim1 trim0 clk rst_n drowsy_req
 + drowsy_ack ref_ok housewren_bias
 
 * ---------------------------------------------------------------- load
-* replica and the idle array's share, 149.8 pF at tt as in shunt_entry
+* replica and the idle array's share, 150 pF at tt as in shunt_entry
 * The replica copies its devices' currents, displacement currents included,
 * from its supply pin, so it hangs on the ramp itself. Fed through the 10 Ohm
 * of vcc, vcc rang by 5 mV and vss_mem wandered between 220 and 260 mV at tt.

@@ -4,6 +4,7 @@ sequencer boost length and acknowledge delay, transistor level
 * ============================================================================
 
 .include $ROOT/benches/common/transient.sp
+.include $ROOT/cells/parents/wire_loads.sp
 
 .param stop_time = 9.5u
 .csparam stop_time = {stop_time}
@@ -52,6 +53,11 @@ runits vccd boost 30k
 rvss   vss_mem 0 7.5k
 
 cw_ack drowsy_ack 0 5f
+
+* wire estimates, as in housewren_bias
+cwire_ref_ok    ref_ok    0 {wire_ref_ok}
+cwire_boost_n   boost_n   0 {wire_boost_n}
+cwire_footer_on footer_on 0 {wire_footer_on}
 
 .control
 set num_threads=1

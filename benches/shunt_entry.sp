@@ -4,6 +4,7 @@ shunt regulator drowsy entry
 * ============================================================================
 
 .param iload = 0
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/bandgap.sp
 .include $ROOT/cells/parents/shunt_regulator.sp
 
@@ -37,12 +38,21 @@ xshunt  vcc  0 vset vss_mem pbias boost_n shunt_regulator
 xfooter vccd 0 vss_mem footer_on footer
 
 * ---------------------------------------------------------------- load
-* replica and the idle array's share, 149.8 pF at tt as in shunt_loop
+* replica and the idle array's share, 150 pF at tt as in shunt_loop
 xreplica vcc vss_mem 0 leakage_replica
 xcarray  vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * array current on top of the bleed
 iload vcc vss_mem dc {iload}
+
+* ---------------------------------------------------------------- wire estimates
+* as in housewren_bias
+cwire_vtap      vtap      0 {wire_vtap}
+cwire_vset      vset      0 {wire_vset}
+cwire_pbias     pbias     0 {wire_pbias}
+cwire_boost_n   boost_n   0 {wire_boost_n}
+cwire_footer_on footer_on 0 {wire_footer_on}
+cwire_vss_mem   vss_mem   0 {wire_vss_mem}
 
 * The transient starts from the operating point with the bandgap running and
 * the footer on. With gmin at 1e-15, a core guess of 0.65 V failed every
@@ -50,6 +60,11 @@ iload vcc vss_mem dc {iload}
 * operating point left the reference off. The core guess is the cold VBE.
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
 .nodeset v(xbandgap.va)=0.765 v(xbandgap.vb)=0.765 v(vtap)=0.34
+* Without guesses for vx, da and vset the kit's resistor model went out of
+* range in gmin stepping at sf_cold, and without skew and timer the start-up
+* could settle with ref_ok low.
+.nodeset v(xbandgap.xamp.vx)=0.55 v(xbandgap.xamp.da)=0.52 v(vset)=0.305
+.nodeset v(xbandgap.xstartup.skew)=0 v(xbandgap.xstartup.timer)={vdd}
 .nodeset v(vss_mem)=0 v(xshunt.gate)=0 v(xshunt.xota.mgate)=0.62
 + v(xshunt.xota.mirror)=0.62 v(xshunt.xsink.drive)=0.1
 
@@ -59,7 +74,7 @@ iload vcc vss_mem dc {iload}
 .control
 set num_threads=1
 set bias_nodes = ( vtap pbias ref_ok vset vss_mem
-+ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.ts xbandgap.xamp.cz
++ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.nbias xbandgap.xamp.cz
 + xshunt.gate xshunt.xota.mgate xshunt.xsink.drive )
 save v(vcc) $bias_nodes
 run

@@ -4,6 +4,7 @@ shunt regulator loop gain
 * ============================================================================
 
 .param iload = 0
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/bandgap.sp
 
 * The replica copies one cell's current 261,887 times, so the default gmin
@@ -30,16 +31,25 @@ xtap     vcc 0 vtap trim3 trim2 trim1 trim0 vset trim_tap
 * between vss_mem and the OTA input.
 xota  vcc 0 fb vset gate pbias shunt_ota
 xsink vcc 0 vss_mem gate pbias boost_n shunt_sink
+xrefill vcc 0 vss_mem vset pbias boost_n shunt_refill
+cwire_gate gate 0 {wire_gate}
 
 * ---------------------------------------------------------------- load
-* The capacitor stands for the idle 16 x 16 array. vss_cap reads 149.8 pF at
-* tt, of which the replica takes 145.8 pF, and the replica with this
-* capacitor reads 149.8 pF by the same ramp.
+* The capacitor stands for the idle 16 x 16 array. vss_cap reads 150.0 pF at
+* tt, of which the replica takes 146.2 pF.
 xreplica vcc vss_mem 0 leakage_replica
 xcarray  vss_mem 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * array current on top of the bleed
 iload vcc vss_mem dc {iload}
+
+* ---------------------------------------------------------------- wire estimates
+* as in housewren_bias
+cwire_vtap    vtap    0 {wire_vtap}
+cwire_vset    vset    0 {wire_vset}
+cwire_pbias   pbias   0 {wire_pbias}
+cwire_boost_n boost_n 0 {wire_boost_n}
+cwire_vss_mem vss_mem 0 {wire_vss_mem}
 
 * ---------------------------------------------------------------- loop break
 * Series voltage injection leaves the operating point untouched. The OTA
@@ -51,11 +61,16 @@ vinject fb vss_mem dc 0 ac 1
 .nodeset v(vss_mem)=0.3 v(xota.mgate)=0.62 v(xota.mirror)=0.5 v(xsink.drive)=0.7
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
 .nodeset v(xbandgap.va)=0.65 v(xbandgap.vb)=0.65 v(vtap)=0.34
+* Without guesses for vx, da and vset the kit's resistor model went out of
+* range in gmin stepping at sf_cold, and without skew and timer the start-up
+* could settle with ref_ok low.
+.nodeset v(xbandgap.xamp.vx)=0.55 v(xbandgap.xamp.da)=0.52 v(vset)=0.305
+.nodeset v(xbandgap.xstartup.skew)=0 v(xbandgap.xstartup.timer)={vdd}
 
 .control
 set num_threads=1
 set bias_nodes = ( vtap pbias ref_ok vset vss_mem gate
-+ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.ts xbandgap.xamp.tail
++ xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.nbias xbandgap.xamp.tail
 + xbandgap.xamp.da xbandgap.xamp.vx xbandgap.xamp.cz xbandgap.xstartup.rt1
 + xbandgap.xstartup.vth xbandgap.xstartup.outc xtap.t0 xtap.u3
 + xota.tail xota.mirror xota.mgate xsink.drive xsink.nref )

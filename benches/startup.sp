@@ -3,6 +3,7 @@ bandgap start-up after a supply ramp
 * startup.sp: reference settling after a 10 us supply ramp
 * ============================================================================
 
+.include $ROOT/cells/parents/wire_loads.sp
 .include $ROOT/cells/parents/bandgap.sp
 
 * ---------------------------------------------------------------- supply
@@ -25,10 +26,17 @@ rtrim0 0   trim0 1k
 xpbload pbload pbias vcc vcc sky130_fd_pr__pfet_01v8
 + w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
 vpbload pbload 0 0
-* OTA input gate and route, estimates
+* OTA input gate, estimate
 cw_vset vset 0 50f
 * sequencer input
 cw_ref_ok ref_ok 0 5f
+
+* ---------------------------------------------------------------- wire estimates
+* as in housewren_bias
+cwire_vtap   vtap   0 {wire_vtap}
+cwire_vset   vset   0 {wire_vset}
+cwire_pbias  pbias  0 {wire_pbias}
+cwire_ref_ok ref_ok 0 {wire_ref_ok}
 
 .control
 set num_threads=1

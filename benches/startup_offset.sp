@@ -7,6 +7,7 @@ bandgap start-up with an amplifier offset
 * running state, not the one where only the resistors conduct.
 
 .param offset = 0
+.include $ROOT/cells/parents/wire_loads.sp
 
 * ---------------------------------------------------------------- supply
 * 0 to vdd in 10 us, then held
@@ -15,9 +16,9 @@ rsupply vsrc vcc 10
 
 * ---------------------------------------------------------------- circuit
 xcore    va  vb  0                          bandgap_core
-xamp     vcc 0   vbo   va    pgate          bandgap_amp
+xamp     vcc 0   vbo   va    pgate inject   bandgap_amp
 xmirror  vcc pgate va  vb    vtap pbias     bandgap_mirror
-xstartup vcc 0   pgate va    vb   ref_ok    bandgap_startup
+xstartup vcc 0   pgate va    vb   ref_ok inject bandgap_startup
 voffset  vbo vb  {offset}
 xtap     vcc 0 vtap trim3 trim2 trim1 trim0 vset trim_tap
 
@@ -32,10 +33,20 @@ rtrim0 0   trim0 1k
 xpbload pbload pbias vcc vcc sky130_fd_pr__pfet_01v8
 + w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
 vpbload pbload 0 0
-* OTA input gate and route, estimates
+* OTA input gate, estimate
 cw_vset vset 0 50f
 * sequencer input
 cw_ref_ok ref_ok 0 5f
+
+* ---------------------------------------------------------------- wire estimates
+* as in bandgap and housewren_bias
+cwire_pgate  pgate  0 {wire_pgate}
+cwire_va     va     0 {wire_va}
+cwire_vb     vb     0 {wire_vb}
+cwire_vtap   vtap   0 {wire_vtap}
+cwire_vset   vset   0 {wire_vset}
+cwire_pbias  pbias  0 {wire_pbias}
+cwire_ref_ok ref_ok 0 {wire_ref_ok}
 
 .control
 set num_threads=1

@@ -1,27 +1,29 @@
 * ============================================================================
 * bandgap_startup.sp: bandgap start-up and reference-ready flag
 * ============================================================================
-* Two actions start the core. While pgate sits near vcc the amplifier has no
-* tail current, so pgate is pulled down until the mirror carries about a
-* third of its final current. After that, while va is below the VBE of a
-* spare PNP run at a thirtieth of the leg current, a tenth of the leg current
-* is added into va. The amplifier then sees va above vb by far more than its
-* offset and raises the current itself, so it is never saturated against the
-* start-up and nothing jumps when the injection stops. A threshold on pgate
-* alone can let go in the state where only the resistors conduct (va near
-* 0.27 V), where the amplifier's offset decides the outcome.
+* Two actions start the core. While pgate sits near vcc, it is pulled down
+* until the mirror carries about a third of its final current. After that,
+* while va is below the VBE of a spare PNP run at a thirtieth of the leg
+* current, a tenth of the leg current is added into va, and the amplifier
+* lifts vx and da to their working level. The amplifier then sees va above vb
+* by far more than its offset and raises the current itself, so nothing jumps
+* when the injection stops. A threshold on pgate alone can let go in the
+* state where only the resistors conduct (va near 0.27 V), where the
+* amplifier's offset decides the outcome.
 *
 * The comparator compares two VBEs whose currents both come from pgate, so it
-* tells the running state from the false one but not a core at a tenth of its
-* current from a settled one. ref_ok therefore waits on a timer that charges
-* only while the comparator reads ready and the core carries current. Its
-* charge current comes from the trickle, not from pgate, so an overshoot of
-* the core during the supply ramp does not shorten it. The delay of 3 to
-* 4.5 us lets the core's overshoot after the injection stops decay. It must
-* stay short, because a full-supply start at ss_cold raises ref_ok at 16.7 us
-* and the whole-circuit deck makes its first entry at 20 us.
+* tells the running state from the false one but not a starved core from a
+* settled one. Two skew comparators therefore also discharge the timer while
+* va and vb are more than about 25 mV apart, which is where the amplifier
+* has run out of range. ref_ok waits on a timer that charges only while the
+* comparator reads ready and the core carries current. Its charge current
+* comes from the trickle, not from pgate, so an overshoot of the core during
+* the supply ramp does not shorten it. The delay of 3 to 4.5 us lets the
+* core's overshoot after the injection stops decay. It must stay short,
+* because a full-supply start at ss_cold raises ref_ok at 13.3 us in the
+* whole-circuit deck, which makes its first entry at 20 us.
 
-.subckt bandgap_startup vcc vss pgate va vb ref_ok
+.subckt bandgap_startup vcc vss pgate va vb ref_ok inject
 
 * ---------------------------------------------------------------- trickle bias
 * 0.15 to 0.25 uA that exists with the core off
@@ -92,6 +94,41 @@ xmpd1 outc rt1 pd1 vss sky130_fd_pr__nfet_01v8
 xmpd2 pd1  rt1 vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* ---------------------------------------------------------------- skew
+* kva falls once va runs about 25 mV above vb, and kvb once vb runs as far
+* above va. The far side is twice as wide. With a 45 mV threshold ref_ok
+* rose while vset still overshot by 1.4 to 2.9 % after a supply dip. The threshold comparator alone reads a starved core as ready,
+* because vth is fed from pgate as well.
+xms3 katail pgate vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmka kva va katail katail sky130_fd_pr__pfet_01v8_lvt
++ w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkb kab vb katail katail sky130_fd_pr__pfet_01v8_lvt
++ w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkla kab kab vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmklb kva kab vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xms4 kbtail pgate vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkc kvb vb kbtail kbtail sky130_fd_pr__pfet_01v8_lvt
++ w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkd kba va kbtail kbtail sky130_fd_pr__pfet_01v8_lvt
++ w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmklc kba kba vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkld kvb kba vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* skew is high while either is low, against 35 nA from the trickle
+xmkp skew rtp vcc vcc sky130_fd_pr__pfet_01v8
++ w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn skew kva kmid vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkm kmid kvb vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ---------------------------------------------------------------- decision
 * outc is high at 0.67 V (fs_hot) to 1.33 V (sf_cold) and low near 0 V. The
 * gate is held against 35 nA from the trickle, so it switches near 0.45 V.
@@ -127,6 +164,11 @@ xmtsw timer inject tsrc vcc sky130_fd_pr__pfet_01v8
 
 * discharged at once while the comparator reads not ready
 xmtr timer inject vss vss sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* and while va runs away from vb, without starting the injection, which
+* would itself hold va above vb
+xmtk timer skew vss vss sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * 12 nA, a twenty-fourth of the trickle

@@ -217,3 +217,117 @@ at 7.29 us, so the timer of the start-up is short for that case. Every other
 block keeps working and meets its rows at every crossing. The footer's
 on-resistance was mended before these runs, because hot is its worst case
 (design failures, section 8).
+
+4 Supply steps and the reference
+--------------------------------
+
+The bandgap amplifier, the start-up, the replica and the refill changed after
+the runs of section 2, and wire estimates were added to every net between
+leaves. crossings/run.sh was therefore run again for the benches that these
+changes reach, on the circuits of the commit that adds this section, on
+2026-12-23: startup, brownout, bandgap_loop, shunt_loop, shunt_entry,
+powerup_entry and line_step. macro, startup_offset, bandgap_tc, shunt_load,
+footer_exit and sequencer_cycles were not run again, and their figures in
+section 2 belong to the earlier circuits. Every figure is from the schematic,
+with the drawn bandgap core extracted. The figures are listed in the
+following table, with the limit of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 13 10 10 10 10 10 11
+
+   * - Figure (row, limit)
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+     - ff_hot_low_supply
+     - fs_cold
+     - sf_hot
+     - ff_cold
+   * - startup.settle_us (startup, 30)
+     - 5.42
+     - 5.98
+     - 3.95
+     - 5.68
+     - 6.88
+     - 2.41
+   * - bandgap_loop.pm_deg (bandgap_phase_margin, 50)
+     - 73.8
+     - 78.0
+     - 72.3
+     - 76.6
+     - 76.3
+     - 71.0
+   * - shunt_loop.pm_deg, least of 0, 20 and 148 uA (phase_margin, 50)
+     - 57.5
+     - 70.5
+     - 70.8
+     - 65.1
+     - 61.7
+     - 71.2
+   * - shunt_entry.settle_us, worst of 0 and 148 uA (regulator_entry, 3)
+     - 2.20
+     - 2.30
+     - 2.29
+     - 2.22
+     - 2.25
+     - 2.27
+   * - powerup_entry.settle_us (powerup_entry, 3)
+     - 2.61
+     - 2.85
+     - 2.66
+     - 2.61
+     - 2.73
+     - 2.67
+   * - line_step.cell_min_v, both speeds (1.28 V)
+     - 1.303
+     - 1.292
+     - see below
+     - 1.299
+     - 1.301
+     - 1.299
+   * - line_step.vset_dev_mv_slow (15)
+     - 12.7
+     - 10.5
+     - see below
+     - 11.6
+     - 10.8
+     - 11.3
+   * - line_step.vset_dev_mv_fast (15)
+     - 34.7, missed
+     - 39.6, missed
+     - see below
+     - 37.7, missed
+     - 37.2, missed
+     - 32.8, missed
+   * - line_step.recover_us, both speeds (10)
+     - 1.91
+     - 1.93
+     - see below
+     - 1.51
+     - 2.59
+     - 1.28
+   * - brownout.drop_us (brownout_ref_ok_drop, 5)
+     - 0.84
+     - 14.9, missed
+     - 14.5, missed
+     - 0.86
+     - 0.61
+     - 0.72
+   * - brownout.error_pct (brownout_ref_ok_return, 1)
+     - 0.64
+     - 0.13
+     - 0.53
+     - 0.91
+     - 0.40
+     - 0.36
+
+signoff refuses line_step at ff_hot_low_supply, because that case only
+changes vdd and the deck sets its own supply range from 1.62 to 1.98 V, so
+the case is the ff_hot corner itself (cell voltage 1.294 V, vset 9.7 and
+29.4 mV, recovery within 1.81 us in the runs of the datasheet, section 3.6).
+ref_ok stayed high through every step at every crossing that ran.
+
+The powerup_entry row, which missed at ff_hot_passives_high with the first
+amplifier (section 3), is met there now. vset through the 100 ns edges and
+the brownout rows miss at the crossings as at the corners, and stand in the
+pending list.

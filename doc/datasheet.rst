@@ -166,8 +166,69 @@ current near 9 mA while vss_mem falls below 20 mV in under 10 ns.
 
 rst_n low, or ref_ok low, clears the sequencer in the same way as a falling
 request, so the footer turns on and the array returns to full supply. ref_ok
-rises 3 to 4.5 us after the start-up comparator reads the core running. A
-request held high through power-up is entered once ref_ok rises.
+rises 3 to 4.5 us after the start-up comparator reads the core running and
+va and vb agree within about 25 mV. It falls again when the comparator reads
+the core in its false state, or when va and vb run more than about 25 mV
+apart, which is where the amplifier has run out of range. A request held high
+through power-up, or through a loss of ref_ok, is entered again with the whole
+boost once ref_ok rises.
+
+A dip of vcc_mem below its range can starve the core without ref_ok falling.
+In the brownout bench (1.1 V for 14 us) ref_ok falls within 1.2 us at tt,
+ss_cold and sf_cold, but stays high at ff_hot for 14.5 us with vset 21 % low,
+and at fs_hot throughout. The amplifier also has a second operating point with
+its input pair out of headroom (vset near 1.24 V, ref_ok low), which the
+start-up does not leave once it is reached. Both are open items.
+
+3.6 Supply steps
+~~~~~~~~~~~~~~~~
+
+vcc_mem may step over its whole range while the array is in drowsy. The cells'
+own capacitance from vcc_mem to vss_mem (92.5 of the 150 pF) moves vss_mem with
+the step, which moves the cell voltage the same way as vcc_mem. The regulator
+sinks what a rise brings, and a fall of vss_mem more than about 34 mV below
+vset turns on a 20 uA refill source until vss_mem is back near its level. The
+reference holds its level, so ref_ok stays high and the array stays in drowsy.
+
+The following table gives the line_step figures for full-range steps
+(1.62 to 1.98 V and back) at the five corners, 0 and 148 uA of array current,
+from `signoff sim` runs on the schematic of the circuits committed with this
+section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - 1 us edges
+     - 100 ns edges
+     - Worst corner
+   * - lowest cell voltage
+     - 1.28 V
+     - 1.294 V
+     - 1.294 V
+     - ff_hot, 148 uA
+   * - vset deviation from its level
+     - 15 mV
+     - 9.7 to 13.6 mV
+     - 29.4 to 42.9 mV, missed
+     - ss_cold
+   * - vss_mem back within 5 mV, after the edge ends
+     - 10 us
+     - 0.88 to 2.18 us
+     - 1.34 to 2.59 us
+     - ss_cold, 0 uA
+   * - time with ref_ok low
+     - 0 us
+     - 0
+     - 0
+     -
+   * - largest vss_mem deviation (stretch)
+     - 30 mV
+     - 11 to 135 mV, missed
+     - 117 to 215 mV
+     - ss_cold, 0 uA
 
 4 Characteristics
 -----------------
@@ -570,15 +631,24 @@ The following are not met, and each stands in signoff/pending with its reason.
 - Load regulation from 2 to 150 uA reads 13.4 to 27.8 mV against the project's
   8 mV. A cascoded loop met it but missed the entry settling limit in the whole
   circuit.
-- Supply rejection at 1 MHz reads 5.7 to 11.4 dB against the 30 dB stretch goal.
+- Supply rejection at 1 MHz reads 5.0 to 6.5 dB against the 30 dB stretch goal.
+  The cells' own coupling from vcc_mem (92.5 of the 150 pF) reaches vss_mem
+  almost whole above the loop's crossing.
 - At the crossing of ff, -20 C and 1.98 V with low resistors, the footer's
   exit peak reads 10.28 mA against the project's 10 mA.
-- At the crossing of ff, 85 C and 1.98 V with high resistors, an entry at
-  power-up settles 3.28 us after ref_ok against 3 us.
+- vset moves by 29.4 to 42.9 mV in a full-range supply step with 100 ns edges,
+  against 15 mV, and vss_mem by up to 135 mV with 1 us edges against the 30 mV
+  stretch goal (section 3.6).
+- ref_ok does not see every starved core or the amplifier's second operating
+  point (section 3.5).
+- The refill source cannot see footer_on, so in active mode it sources its
+  20 uA into the footer.
 
-Two behaviours are known and not yet repaired, and no row of the
-specification sees them. A full-range supply step in drowsy pulls the
-reference away from its level, so the cell voltage can fall below 1.28 V.
-The bias draws about 28 uA at tt and 27 C, which is more than the leakage it
+The 256 kbit array itself would put about 1.4 nF on vss_mem (3.33 fF from
+vcc_mem and 2.07 fF to ground per cell in hold), while the specification and
+every bench here use 150 pF. An entry into that load would take about ten
+times as long with the 40 uA boost.
+
+The bias draws about 26 to 28 uA at 27 C, which is more than the leakage it
 saves in the 256 kbit array at every corner run, from 0.05 uA at tt and 27 C
 to about 10 uA at ff and 85 C.

@@ -299,3 +299,57 @@ table.
        1 nA while vss_mem creeps by 1.4 mV/us; the row (at least 3) holds in
        each run.
      - leakage_ratio
+   * - R33
+     - Settled drowsy, vcc_mem from 1.62 to 1.98 V in 100 ns. At ff_hot with
+       148 uA vset rose from 302 to 1224 mV and vss_mem peaked at 869 mV with
+       ref_ok high. The Miller capacitor of bandgap_amp ran from the
+       ground-referred vx to pgate, which follows vcc.
+     - serious
+     - vx is compensated to ground through a series resistor, the tail is fed
+       by its own resistor, the second stage runs at 2 uA, and vtap has 5 pF
+       to ground. A follower lifts vx and da to a replica's level while the
+       start-up injects (design failures, section 17).
+     - line_step rows at every corner; bandgap_phase_margin; startup
+   * - R34
+     - vcc_mem from 1.98 to 1.62 V in 100 ns. At tt vset fell to 87 mV and
+       ref_ok fell for 9.7 us. At ff_hot vset sat 40 to 60 % low with ref_ok
+       high. The tail followed pgate down, and the comparator compares two
+       VBEs fed from pgate.
+     - serious
+     - R33's amplifier. Two skew comparators discharge the timer while va and
+       vb are more than about 25 mV apart. A supply dip to 1.1 V still leaves
+       vset 9 to 21 % low with ref_ok high at fs_hot and ff_hot, and the
+       amplifier has a second operating point with its input pair out of
+       headroom (design failures, section 17).
+     - line_step ref_ok rows; brownout rows (pending)
+   * - R35
+     - vcc_mem from 1.98 to 1.62 V in 100 ns at tt. vss_mem fell from 299 to
+       24.5 mV by coupling and came back on the 2 uA bleed alone, within
+       5 mV only 25 us later.
+     - minor
+     - shunt_refill turns on 20 uA from pbias units into vss_mem while vss_mem
+       is about 34 mV below vset, with hysteresis, and is held off during the
+       boost. line_step recovers within 0.9 to 2.6 us of each edge at every
+       corner (design failures, section 18).
+     - line_step recovery rows
+   * - R36
+     - The replica metered its pass gate at the drain on vcc, so the
+       bitline-to-wordline overlap current was copied 261,887 times into
+       vss_mem, and the cells' other capacitance to vcc was left out.
+     - serious
+     - The pass gate is metered at its source. The cell of bitcell.sp has
+       3.33 fF from vcc to vss_mem and 2.07 fF to ground in hold (bitcell_cap
+       deck), so the 261,888 cells would put about 1.4 nF on vss_mem. The
+       specification's 150 pF is kept with the cell's own split: 92.5 pF
+       from vcc, the copies' share plus a 15 pF MIM capacitor, and the rest
+       to ground. vss_cap reads 150.0 pF at tt.
+     - vss_load; psrr; line_step rows
+   * - R40
+     - Only the array's wordlines and bitlines carried wire capacitance.
+     - serious
+     - Every net between leaves carries a route estimate from the metal
+       capacitance per micrometre of the PDK's extraction rules, kept once in
+       cells/parents/wire_loads.sp and placed in the parent that joins the
+       leaves. Phase margins moved by at most 1 degree and the entry by
+       0.07 us.
+     - phase_margin; bandgap_phase_margin; regulator_entry; line_step rows

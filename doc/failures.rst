@@ -809,3 +809,110 @@ corner, schematic with the extracted core, on working copies before commit
    the original. The planted logic fault is the boost counter that loads one
    cycle short, which sequencer_bench counts in 7 checks and the d_cosim bench
    in 5.
+
+17 Supply steps and the reference
+---------------------------------
+
+1. With the amplifier as first built (5 pF Miller capacitor from vx to pgate,
+   tail mirrored from pgate), line_step at tt without load took vset from
+   306 to 788 mV after the 1 us rise and to 87 mV after the fall, and ref_ok
+   was low for 9.7 us after each fall (schematic, cells of 287e79e). pgate
+   follows vcc through the diode xmp2, so the Miller capacitor dragged vx
+   with every supply edge, and the tail followed pgate down.
+2. The Miller capacitor was replaced by a capacitor from vx to ground with a
+   series resistor, and the tail by a resistor-fed lvt mirror. vset then held
+   within 10.4 mV through the 1 us edges but moved 33 mV through the 100 ns
+   edges. The drains of the vtap source couple about 50 fF from vcc into the
+   tap string's 150 kOhm, so trim_tap now has 5 pF on vtap (9.9 mV). Doubling
+   the second stage to 2 uA halved the part carried by pgate's capacitance to
+   ground (7.4 mV at tt).
+3. The grounded capacitor made the start-up slow. The tail alone charged it
+   from ground, so at ff_hot ref_ok rose 1.45 us after the ramp while vset
+   sat at 63 % of its level until 12 us, and ss_cold settled in 23.9 us.
+4. Tying vx to da while the start-up injects did not help, because da is
+   charged by the tail too, and at ss_cold the short held the amplifier off
+   while the comparator waited on a core at a third of its current (vset
+   116 mV, ref_ok low to the end of the run).
+5. A replica of xmn2 that clamped vx both ways while the start-up injects
+   left the core at 45 % of its current at fs_hot. The comparator's output
+   then reached only 0.58 V and never released the injection.
+6. A skew comparator that also held the injection on deadlocked at ss_cold,
+   because the injection itself holds va 76 mV above vb. The skew
+   comparators now only discharge the timer.
+7. With a follower that lifts vx to the replica's level and lets the
+   amplifier take it further, vset overshot to 430 mV at sf_cold, because da
+   lagged vx by 0.4 V at the release. da is now lifted with vx. startup reads
+   2.9 to 8.6 us and powerup_entry 2.49 to 2.79 us at the five corners.
+8. bandgap_tc's operating point at -5 C landed on a second solution with
+   pgate at 59 mV and vset at 1.24 V, where the amplifier's input pair has
+   no headroom and vx stays high. The deck now gives vx and da a starting
+   guess. In transient the start-up and the brownout bench recover at the
+   five corners, but the circuit has no way out of that state once it is
+   reached, and ref_ok stays low there. It stands in the pending list.
+9. The brownout bench dips the supply to 1.1 V for 14 us. With skew
+   comparators at 45 mV, ref_ok rose while vset still overshot by 1.4 % at tt
+   and 2.9 % at ss_cold after the supply returned. At 25 mV (pair widths 2 to
+   1) vset is within 0.3 to 0.9 % while ref_ok is high at tt, ss_cold, ff_hot
+   and sf_cold. At ff_hot vset still sits 21 % low for 14 us with ref_ok high,
+   and at fs_hot 9 % low through the dip and 12.4 % high after it with ref_ok
+   high throughout, because va stays within 25 mV of vb while the mirror has
+   no headroom. Both brownout rows stand in the pending list.
+10. vset through the 100 ns edges reads 29.4 to 42.9 mV at the five corners
+    against 15 mV, because the drains of the vtap source couple the edge into
+    the tap string. Three attempts to filter vtap failed. 5 pF from vtap to
+    ground held it to 9.4 mV at ss_cold, and 2.5 pF to 12.3 mV, but either
+    made vset stiff at the shunt loop's crossing, which rose from 18.5 to
+    21.4 MHz at ss_cold and 148 uA, so its margin fell from 56.3 to 46.7 and
+    47.0 degrees. 100 and 200 kOhm in series with 5 pF gave 51.5 and
+    53.4 degrees but left 23.7 and 29.4 mV. No filter is kept, and the row
+    stands in the pending list.
+11. The operating points of shunt_loop at sf_cold and 148 uA and of the
+    model's reference deck went through an out-of-range error in the tap
+    resistor's model during gmin stepping, which voids the run, and at
+    sf_cold and 20 uA the start-up settled with ref_ok low. The decks now
+    give vx, da, vset, skew and the timer a starting guess.
+
+18 vss_mem refill
+-----------------
+
+The figures of items 1 to 6 come from a scratch bench of shunt_refill alone,
+with vss_mem and vset driven and pbias from a w=2 l=2 diode through 500 kOhm
+(schematic).
+
+1. In the first comparator the lvt pair had its bodies on the tail and a
+   nfet_01v8 mirror. At ff_hot and fs_hot the pair needed only 0.22 to 0.25 V
+   of VSG while the mirror diode sat at 0.52 to 0.56 V, so the vset side ran
+   at 20 mV of VSD and the refill fired with vss_mem at its level. The pair's
+   bodies are on vcc and the mirror is nfet_01v8_lvt, which leaves the tail
+   at least 0.19 V above the mirror gate.
+2. The first switch was the boost's pfet_01v8_lvt w=4 l=0.35. Off, it leaked
+   0.85 uA into vss_mem at ff_hot and 1.38 uA at fs_hot. The switch is now a
+   standard pfet_01v8, because its gate swings to ground.
+3. A common-source second stage, with hysteresis from a switched quarter of
+   the mirror, crossed the output threshold 8 to 90 times in a slow ramp of
+   vss_mem instead of twice. The output moved by the whole supply and kicked
+   sense through the stage's gate-drain capacitance, and the switched stack
+   kicked mgate through its channel charge. A capacitor from the inverted
+   output back to sense lifted sense above the tail, so the input device
+   discharged it in reverse and the comparator oscillated at ff_hot. The
+   second stage now works in current into a diode, and the hysteresis is a
+   current from that diode node into sense.
+4. That current came first from a stage without a limit and latched the
+   comparator with sense at 0.92 V. xmlimit, one mirror unit, caps the stage
+   at about 60 nA.
+5. With two units against three in the pair, the trip sat 19 to 21 mV below
+   vset and 40 mismatch samples at tt gave 8.3 mV of offset sigma, because
+   pfet_01v8_lvt has 10.9 mV um in the kit. With the OTA's 5.2 mV sigma and
+   a light-load level up to 6.4 mV below vset (shunt_load, ff_hot), about one
+   die in fifteen would fire in settled drowsy. The vset side cannot grow
+   far, because its gate loads the tap. Two units against four and a larger
+   mirror put the trip 31 to 36 mV below vset at 7.3 mV sigma, 3.3 sigma
+   from the worst light-load level, and the bleed closes the rest.
+6. The second stage first took 0.5 to 1.6 us to answer a 220 mV fall in
+   100 ns, because its diode node carried 77 fF and 25 nA. With a smaller
+   diode node, a keep-alive current and four outputs it answers in 107 to
+   146 ns from the start of the fall.
+7. With boost_n in the second stage's source, the refill ran for 230 ns into
+   the entry in line_step at tt, while the diode node recovered on its
+   keep-alive current. boost_n now gates the output through a NAND, and the
+   refill stops at the edge of boost_n at every corner.

@@ -40,7 +40,9 @@ VDD   = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # the guesses of shunt_entry, which every corner converges from
 BANDGAP_NODESET = """\
 .nodeset v(xbandgap.pgate)={vdd-1.15} v(pbias)={vdd-1.15}
-.nodeset v(xbandgap.va)=0.765 v(xbandgap.vb)=0.765 v(vtap)=0.34"""
+.nodeset v(xbandgap.va)=0.765 v(xbandgap.vb)=0.765 v(vtap)=0.34
+.nodeset v(xbandgap.xamp.vx)=0.55 v(xbandgap.xamp.da)=0.52 v(vset)=0.305
+.nodeset v(xbandgap.xstartup.skew)=0 v(xbandgap.xstartup.timer)={vdd}"""
 
 REFERENCE_POINTS = ("nominal", "code4", "code12", "cooler", "warmer", "supply")
 REFERENCE_VALUES = ("vtap", "vset", "pbias", "ref_ok", "vcc", "current")
@@ -291,6 +293,7 @@ def reference_deck(header, netlist, root, temp, vdd):
         "housewren model fit, reference and tap",
         f".include {header}",
         f".include {netlist}",
+        f".include {root}/cells/parents/wire_loads.sp",
         f".include {root}/cells/parents/bandgap.sp",
         "",
         "* the default tolerances leave about 0.3 mV of noise on vset",
@@ -303,6 +306,7 @@ def reference_deck(header, netlist, root, temp, vdd):
         "vtrim0 trim0 0 0",
         "xbandgap vcc 0 vtap pbias ref_ok bandgap",
         "xtap     vcc 0 vtap trim3 trim2 trim1 trim0 vset trim_tap",
+        "cwire_vtap vtap 0 {wire_vtap}",
         BANDGAP_NODESET,
         "",
         ".control",
@@ -315,7 +319,7 @@ def reference_deck(header, netlist, root, temp, vdd):
     ])
 
 
-def regulator_deck(header, netlist, vdd, pbias, vset):
+def regulator_deck(header, netlist, root, vdd, pbias, vset):
     """Operating points, transfer ramps, the OTA's AC run and the footer's
     turn-on, each block biased from the reference's pbias and vset."""
     ramp = f"{SWEEP_US}u"
@@ -323,6 +327,7 @@ def regulator_deck(header, netlist, vdd, pbias, vset):
         "housewren model fit, regulator blocks",
         f".include {header}",
         f".include {netlist}",
+        f".include {root}/cells/parents/wire_loads.sp",
         "",
         "* the replica copies one cell's current, and gmin would be copied with it",
         ".option gmin=1e-15",
@@ -337,6 +342,7 @@ def regulator_deck(header, netlist, vdd, pbias, vset):
         "xota  vcc_ota 0 inp vset gate pbias shunt_ota",
         "vsink vcc vcc_sink 0",
         "xsink vcc_sink 0 mem gate pbias vcc shunt_sink",
+        "cwire_gate gate 0 {wire_gate}",
         f"vmem  mem 0 {VSS_MEM_FIT}",
         "",
         "* sink, bleed and boost with the gate driven",
@@ -449,7 +455,7 @@ def fit_blocks(header, netlist, work):
         if os.path.exists(os.path.join(work, table)):
             os.remove(os.path.join(work, table))
     with open(path, "w") as handle:
-        handle.write(regulator_deck(header, netlist, vdd, nominal["pbias"], nominal["vset"]))
+        handle.write(regulator_deck(header, netlist, root, vdd, nominal["pbias"], nominal["vset"]))
     values = printed_values(run_ngspice(path, work, "model_regulator.log"), REGULATOR_VALUES)
 
     bleed = values["bleed_net"]

@@ -18,4 +18,13 @@ xfooter  vccd vss vss_mem footer_on footer
 xseq     vccd vss clk rst_n drowsy_req ref_ok boost_cycles5 boost_cycles4 boost_cycles3
 + boost_cycles2 boost_cycles1 boost_cycles0 footer_on boost_n drowsy_ack sequencer
 
+* wire estimates
+cwire_vtap      vtap      vss {wire_vtap}
+cwire_vset      vset      vss {wire_vset}
+cwire_pbias     pbias     vss {wire_pbias}
+cwire_ref_ok    ref_ok    vss {wire_ref_ok}
+cwire_boost_n   boost_n   vss {wire_boost_n}
+cwire_footer_on footer_on vss {wire_footer_on}
+cwire_vss_mem   vss_mem   vss {wire_vss_mem}
+
 .ends housewren_bias

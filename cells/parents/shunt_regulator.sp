@@ -7,5 +7,9 @@
 * vss_mem on the non-inverting input, so a rise turns the sink on harder
 xota vcc vss vss_mem vset gate pbias shunt_ota
 xsink vcc vss vss_mem gate pbias boost_n shunt_sink
+xrefill vcc vss vss_mem vset pbias boost_n shunt_refill
+
+* wire estimate
+cwire_gate gate vss {wire_gate}
 
 .ends shunt_regulator
