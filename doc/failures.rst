@@ -916,3 +916,26 @@ with vss_mem and vset driven and pbias from a w=2 l=2 diode through 500 kOhm
    the entry in line_step at tt, while the diode node recovered on its
    keep-alive current. boost_n now gates the output through a NAND, and the
    refill stops at the edge of boost_n at every corner.
+
+19 CI of the supply-step circuits
+---------------------------------
+
+The CI of commit b6fd2ed on a clean clone (empty HOME) failed after 2,325 s,
+over the 30-minute limit. signoff/bandgap_core.toml ended SIGNOFF PASS and
+signoff/housewren.toml SIGNOFF FAIL:
+
+1. The line_step rows are refused, because the deck never reads vdd, which
+   the corners set. The rows need a reason that names the bench's own supply
+   range, or the deck must take its range from vdd.
+2. shunt_loop at ss_cold and 148 uA settled with ref_ok low, and the model
+   bench's decks failed at ss_cold, so the operating-point guesses of
+   failures section 17 item 11 are not enough at every corner.
+3. At sf_cold the whole-circuit deck saw no drowsy_ack after the second
+   request. The sequencer of kit gates counted a boost of 26 cycles and an
+   acknowledge of 36 at sf_cold, -20 C.
+4. leak_ratio read 1.65 at tt, 85 C, against at least 3. The refill or the
+   replica's new capacitance to vcc is the likely cause. It was not looked at.
+5. The planted fault tap_bottom_unit_missing could not be judged, because
+   model_setpoint failed without it.
+
+None of these is repaired yet.

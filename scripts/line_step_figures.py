@@ -12,7 +12,6 @@ bench's post script in SIGNOFF_DIR, or on a table named on the command line:
     line_step_figures.py [TABLE]
 """
 
-import os
 import sys
 
 import numpy as np
@@ -152,13 +151,7 @@ def figures(table):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        work = os.environ.get("SIGNOFF_DIR")
-        if not work:
-            raise SystemExit("line_step_figures: no table named and SIGNOFF_DIR is not set")
-        path = os.path.join(work, TABLE)
+    path = waveforms.post_table(argv, TABLE, "line_step_figures")
     try:
         table = waveforms.read_table(path, VECTORS)
         result = figures(table)

@@ -10,7 +10,6 @@ SIGNOFF_DIR, or on a table named on the command line:
     sequencer_cycles.py [TABLE]
 """
 
-import os
 import sys
 
 import numpy as np
@@ -122,13 +121,7 @@ def figures(table):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        work = os.environ.get("SIGNOFF_DIR")
-        if not work:
-            raise SystemExit("sequencer_cycles: no table named and SIGNOFF_DIR is not set")
-        path = os.path.join(work, TABLE)
+    path = waveforms.post_table(argv, TABLE, "sequencer_cycles")
     table = waveforms.read_table(path, VECTORS)
     for name, value in figures(table).items():
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,19 @@
 """Measures on tables that ngspice writes with wrdata, wr_singlescale and
 wr_vecnames set: a header of vector names, then one row a time point."""
 
+import os
+
 import numpy as np
+
+
+def post_table(argv, name, script):
+    """The table named on the command line, else NAME in SIGNOFF_DIR."""
+    if len(argv) > 1:
+        return argv[1]
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work:
+        raise SystemExit(f"{script}: no table named and SIGNOFF_DIR is not set")
+    return os.path.join(work, name)
 
 
 def read_table(path, required=(), scale="time", strict=False):

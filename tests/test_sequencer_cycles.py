@@ -181,3 +181,19 @@ def test_command_line(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "empty")})
     assert run.returncode != 0
+
+
+def test_post_table_takes_the_named_table_first(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    assert waveforms.post_table(["script", "given.txt"], "table.txt", "script") == "given.txt"
+
+
+def test_post_table_falls_back_to_the_run_folder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    assert waveforms.post_table(["script"], "table.txt", "script") == "/run/table.txt"
+
+
+def test_post_table_fails_without_either(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="no table named"):
+        waveforms.post_table(["script"], "table.txt", "script")
