@@ -41,7 +41,10 @@ cwire_ref_ok ref_ok 0 {wire_ref_ok}
 .control
 set num_threads=1
 save vset ref_ok vcc
-tran 20n 80u 0 20n
+* At most 25 ns a step. error_pct peaks at the first sample after the
+* supply's corner at 46 us, which lands a tenth of a step later, and at
+* 50 ns it read 0.09 lower at fs_hot.
+tran 20n 80u 0 25n
 
 * ---------------------------------------------------------------- levels
 meas tran vbefore avg v(vset) from=28u to=30u

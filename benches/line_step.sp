@@ -73,6 +73,10 @@ cwire_vss_mem   vss_mem   0 {wire_vss_mem}
 
 .control
 set num_threads=1
+
+* Where Newton fails, the operating point is taken from a power-up of the
+* circuit. The default 10 us of it ended before ref_ok at ss_cold.
+optran 1 1 1 100n 60u 0
 save v(vcc) v(vss_mem) v(vset) v(ref_ok) v(xbandgap.pgate) v(xbandgap.va) v(xbandgap.vb)
 run
 set wr_singlescale

@@ -19,9 +19,13 @@ rdigital supply vccd 10
 * 8 MHz, the low end of the clock range, where the synchroniser and the boost
 * take longest, from the end of the supply ramp to 30 us, as a system clock
 * that starts once its supply is up. ref_ok rises 0.9 to 14.8 us after the
-* ramp and drowsy_ack about 3.5 us later. Each cycle costs about 35 time
-* points (6,215 points in all at tt), so the clock stops at 30 us.
+* ramp and drowsy_ack about 3.5 us later. Every clock edge is a breakpoint,
+* and each cycle costs about 32 time points against 6 for a quiet 125 ns, so
+* the run stops the clock, held high, once drowsy_ack rises. Exit needs no
+* clock, so a system may stop it there too.
 .include $ROOT/build/stimulus/powerup_clock.sp
+.csparam ack_level  = {vdd / 2}
+.csparam clock_high = {vdd}
 
 * ---------------------------------------------------------------- static pins
 * Reset released and drowsy requested from the start of the ramp, so the entry
@@ -58,7 +62,14 @@ cw_ref ref_ok     0 5f
 .control
 set num_threads=1
 save v(vcc) v(vss_mem) v(ref_ok) v(drowsy_ack)
+stop when v(drowsy_ack) > $&ack_level
 tran $&tran_step 36u 0 $&tran_max
+let t_stop = time[length(time) - 1]
+if t_stop < 36u
+  alter @vpin_clk[pwl] = [ 0 $&clock_high ]
+  delete all
+  resume
+end
 rusage all
 
 * ---------------------------------------------------------------- levels
@@ -86,6 +97,10 @@ let settle_us = 1e6 * (vecmax(time * away) - t_rise)
 
 * ---------------------------------------------------------------- running state
 let faults = 0
+if t_stop < t_rise
+  echo Error: drowsy_ack rose at $&t_stop s, before ref_ok
+  let faults = faults + 1
+end
 if t_first < t_rise
   echo Error: ref_ok rose at $&t_first s and fell again before its final rise
   let faults = faults + 1

@@ -14,8 +14,13 @@ vtrim2 trim_drive2 0 0
 vtrim1 trim_drive1 0 0
 vtrim0 trim_drive0 0 0
 
-.option gmin=1e-15
-.tran 20n 26u
+* ---------------------------------------------------------------- solver
+* The step may grow to a quarter of the averaging window, because the edges
+* of the supply ramp and the entry set their own steps. At the default of
+* 20 ns the run took 1,364 points, most of them in quiet stretches. Damping
+* stops vset alternating from point to point by about 1 mV at long steps.
+.option gmin=1e-15 xmu=0.4
+.tran 20n 26u 0 250n
 
 .control
 set num_threads=1

@@ -70,6 +70,10 @@ cwire_vss_mem   vss_mem   0 {wire_vss_mem}
 
 .control
 set num_threads=1
+
+* Where Newton fails, the operating point is taken from a power-up of the
+* circuit. The default 10 us of it ended before ref_ok at ss_cold.
+optran 1 1 1 100n 60u 0
 set bias_nodes = ( vtap pbias ref_ok vset vss_mem
 + xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.nbias xbandgap.xamp.cz
 + xshunt.gate xshunt.xota.mgate xshunt.xsink.drive )

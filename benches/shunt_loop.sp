@@ -69,6 +69,10 @@ vinject fb vss_mem dc 0 ac 1
 
 .control
 set num_threads=1
+
+* Where Newton fails, the operating point is taken from a power-up of the
+* circuit. The default 10 us of it ended before ref_ok at ss_cold.
+optran 1 1 1 100n 60u 0
 set bias_nodes = ( vtap pbias ref_ok vset vss_mem gate
 + xbandgap.pgate xbandgap.va xbandgap.vb xbandgap.xamp.nbias xbandgap.xamp.tail
 + xbandgap.xamp.da xbandgap.xamp.vx xbandgap.xamp.cz xbandgap.xstartup.rt1

@@ -41,7 +41,9 @@ cwire_ref_ok ref_ok 0 {wire_ref_ok}
 .control
 set num_threads=1
 save vset ref_ok vcc
-tran 20n 60u 0 20n
+* The step may grow to 50 ns, because the start-up is slow. At 100 ns the
+* trajectory itself moved and ref_ok rose 145 ns early at tt.
+tran 20n 60u 0 50n
 
 * ---------------------------------------------------------------- final level
 meas tran vfinal avg v(vset) from=58u to=60u

@@ -22,7 +22,10 @@ vtrim0 trim_drive0 0 0
 * The replica copies one cell's current 261,887 times, so the default gmin
 * would be copied with it.
 .option gmin=1e-15
-.tran 10n 42u
+
+* At most 25 ns a step, 40 points a period of the ripple, because the
+* quadrature sums are trapezoidal. At 50 ns ripple_out_mv read 0.4 % high.
+.tran 10n 42u 0 25n
 
 .control
 set num_threads=1

@@ -938,4 +938,54 @@ signoff/housewren.toml SIGNOFF FAIL:
 5. The planted fault tap_bottom_unit_missing could not be judged, because
    model_setpoint failed without it.
 
-None of these is repaired yet.
+The repairs, each run with signoff sim on the schematic with the extracted
+core:
+
+- The line_step rows now give the reason that the bench steps the whole
+  1.62 to 1.98 V range at every corner, so the corner's vdd sets nothing.
+- Newton failed in the model bench's reference deck at every corner but
+  ff_hot and fs_hot, even from a nodeset of all 530 nodes taken from the end
+  of a settled transient. It converged at reltol 1e-4, and at reltol 1e-6
+  once gmin was back at its default, because the deck's gmin of 1e-15 left
+  the idle nodes of the preset and the start-up defined by leakage alone.
+  Tying the preset's follower source to ground through 1 GOhm had the same
+  effect. Switching the follower at its gate instead of its source did not,
+  so the amplifier was left as it was. The reference deck has no replica, so
+  its gmin is now the default, which moves vset by 1.7 uV. The five corners
+  then met model_agreement (0.08 to 0.64 mV) and model_setpoint (297.6 to
+  304.5 mV), at 12 to 31 CPU-s a run instead of about 200.
+- shunt_loop, shunt_entry, shunt_load and line_step fall back to a 60 us
+  power-up where Newton fails, instead of ngspice's default 10 us, which ended
+  before ref_ok rose at ss_cold. shunt_loop at ss_cold and 148 uA then read
+  56.3 degrees. Its vset at the end of the power-up was 0.05 mV from the
+  Newton solution of a 120 us run.
+
+20 Cost of the bandgap transients
+---------------------------------
+
+The set point, trim, start-up, brownout, supply-rejection and powerup_entry
+decks now take longer steps where their measures allow it, and powerup_entry
+stops its clock at drowsy_ack. The attempts below failed. Each was run with
+signoff sim on the schematic with the extracted core, on a copy of 5ea93b3.
+
+1. Trim edges of 50 ns in place of 1 ns. Code 11 read unsettled (320.45, then
+   324.61 mV). While the pins move, the tap tree passes through a state that
+   pulls vset down by about 40 mV, and the sink takes vss_mem 25 to 30 mV low,
+   from where only the bleed brings it back. The edges stay at 1 ns.
+2. A 100 ns maximum step in startup. At tt ref_ok rose 145 ns early and
+   settle_us moved by 77 ns, because the start-up trajectory itself changed
+   between 8.5 and 10 us. At 50 ns both stayed within 31 ns of a 10 ns run,
+   and the two start-up decks use 50 ns.
+3. A 50 ns maximum step in brownout. error_pct at fs_hot read 17.41 % in
+   place of 17.50 %. Its peak is the first sample after the supply's corner
+   at 46 us, which ngspice places a tenth of the previous step after the
+   corner, and vset falls there by about 0.03 % a nanosecond. The deck uses
+   25 ns (17.49 %). The figure depends on the step in this way at any step.
+4. A 100 ns maximum step in powerup_entry. settle_us moved by 19 ns at tt,
+   because the settling time is read from samples. The deck keeps 20 ns.
+5. The clock stop in powerup_entry, a `stop when` on drowsy_ack, first ended
+   the run at the acknowledge, because the condition still held when the run
+   resumed. The stop is now deleted before the run resumes.
+6. Device bypass in the set point deck took 1,514 iterations in place of
+   1,140 in sample 1 and moved error_mv by 0.07 mV. Rejected, as in
+   section 14.

@@ -25,6 +25,7 @@ CURRENT_WINDOW = 1.0e-6
 IDLE_WINDOW = 0.5e-6
 SETTLE_BAND = 5e-3
 RISE_SHARES = (0.6, 0.9)
+MIN_HOLD_POINTS = 8
 EXIT_LEVEL = 20e-3
 
 
@@ -64,6 +65,29 @@ def acknowledge_delays(table, entries, exits):
     return delays
 
 
+def hold_current(time, current, voltage, coupling, start, stop):
+    """DC part of a pin current over [start, stop], with the displacement
+    current of a known capacitance to a moving node taken out.
+
+    The charge through the pin, summed by the trapezoidal rule on the run's
+    own time points, less coupling times the node voltage, is fitted with a
+    line, whose slope is returned. Trapezoidal integration keeps that charge
+    exact while its current rings from one point to the next, and the fit
+    averages a node voltage that alternates at the time step."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < MIN_HOLD_POINTS:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s holds too few points")
+    points = time[inside]
+    flow = current[inside]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(points))))
+    residue = charge - coupling * voltage[inside]
+    span = points - points[0]
+    slope, _ = np.polyfit(span, residue, 1)
+    return float(slope)
+
+
 def figures(table):
     time = table["time"]
     vss = table["v(vss_mem)"]
@@ -96,9 +120,7 @@ def figures(table):
     idle = waveforms.steady_current(time, cells, vss, entries[0] - IDLE_WINDOW, entries[0])
     low, high = (share * setpoints[0] for share in RISE_SHARES)
     coupling = waveforms.rise_capacitance(time, cells, vss, entries[0], low, high)
-    start, stop = exits[0] - CURRENT_WINDOW, exits[0]
-    creep = (float(np.interp(stop, time, vss)) - float(np.interp(start, time, vss))) / (stop - start)
-    hold = waveforms.mean_between(time, cells, start, stop) - coupling * creep
+    hold = hold_current(time, cells, vss, coupling, exits[0] - CURRENT_WINDOW, exits[0])
     if hold == 0:
         raise ValueError("no array current in the hold window")
     # The footer driver and the sequencer draw from vccd, so the bias is both pins.

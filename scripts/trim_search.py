@@ -15,16 +15,17 @@ from command_bench import check_log, run_ngspice, signoff_paths
 # the reset code to four below, 24 mV either side, more than four times the
 # untrimmed sigma (5.3 mV in the 40 samples at tt). A sample whose nearest code
 # is an end of the sweep fails, because a code beyond it could be nearer.
-CODES      = list(range(12, 3, -1))
-RESET_CODE = 8
-TARGET_MV  = 300.0
-ENTRY_US   = 20.0
-SWEEP_US   = 26.0
-CODE_US    = 1.5
-WINDOW_US  = 0.4
-SETTLE_MV  = 0.5
-STEP_US    = 0.001
-WAVEFORM   = "vss_mem.txt"
+CODES       = list(range(12, 3, -1))
+RESET_CODE  = 8
+TARGET_MV   = 300.0
+ENTRY_US    = 20.0
+SWEEP_US    = 26.0
+CODE_US     = 1.5
+WINDOW_US   = 0.4
+SETTLE_MV   = 0.5
+STEP_US     = 0.001
+MAX_STEP_US = WINDOW_US / 2
+WAVEFORM    = "vss_mem.txt"
 
 
 # ---------------------------------------------------------------- stimulus
@@ -42,14 +43,20 @@ def stop_us():
 
 
 def trim_sources():
-    """PWL drives of trim3..trim0: the first code from the supply ramp, then each code in turn."""
+    """PWL drives of trim3..trim0: the first code from the supply ramp, then each code in turn.
+
+    A pin gets corners only where its level changes, because every corner is
+    a breakpoint that drops the step to a fraction of a nanosecond.
+    """
     lines = []
     for position, bit in enumerate((3, 2, 1, 0)):
         points = [(0.0, 0), (10.0, code_levels(CODES[0])[position])]
         for index, code in enumerate(CODES):
             start = SWEEP_US + index * CODE_US
-            points.append((start, points[-1][1]))
-            points.append((start + STEP_US, code_levels(code)[position]))
+            level = code_levels(code)[position]
+            if level != points[-1][1]:
+                points.append((start, points[-1][1]))
+                points.append((start + STEP_US, level))
         text = " ".join(f"{time:.4f}u {{{level}*vdd}}" for time, level in points)
         lines.append(f"vtrim{bit} trim_drive{bit} 0 pwl({text})")
     return "\n".join(lines)
@@ -66,9 +73,12 @@ def deck(header, netlist, root):
         "vlink vcc supply 0",
         trim_sources(),
         "",
-        "* the replica copies one cell's current, and the default gmin would be copied with it",
-        ".option gmin=1e-15",
-        f".tran 20n {stop_us():.4f}u",
+        "* The replica copies one cell's current, and the default gmin would be copied",
+        "* with it. xmu damps the trapezoidal rule, which at long steps made vset",
+        "* alternate from point to point. The step may grow to half a window, because",
+        "* each level is a settled mean.",
+        ".option gmin=1e-15 xmu=0.4",
+        f".tran 20n {stop_us():.4f}u 0 {MAX_STEP_US * 1000:.0f}n",
         "",
         ".control",
         "set num_threads=1",

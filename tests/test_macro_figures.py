@@ -137,6 +137,44 @@ def test_leakage_ratio_ignores_the_displacement_of_a_creeping_level():
         assert macro_figures.figures(table)["leak_ratio"] == pytest.approx(4.0, rel=0.02)
 
 
+def trapezoidal_hold(leak, farad, ringing):
+    """A pin current as trapezoidal integration gives it for 'leak' and
+    'farad' to a node that creeps by 1.5 mV/us and alternates by 0.2 mV from
+    one 20 ns point to the next, ringing by 'ringing' from its first point."""
+    step = 20e-9
+    time = np.arange(0.0, 2e-6 + step / 2, step)
+    level = 0.296 + 1.5e-3 * time / 1e-6 + 0.2e-3 * (-1.0) ** np.arange(time.size)
+    current = np.empty_like(time)
+    current[0] = leak + ringing
+    for index in range(time.size - 1):
+        change = level[index + 1] - level[index]
+        current[index + 1] = 2 * farad * change / step - current[index] + 2 * leak
+    return time, current, level
+
+
+def test_hold_current_through_ringing_and_an_alternating_node():
+    start, stop = 0.51e-6, 1.51e-6
+    for leak in (0.4e-9, 0.8e-9):
+        time, current, level = trapezoidal_hold(leak, 0.8e-12, 3e-6)
+        assert macro_figures.hold_current(time, current, level, 0.8e-12, start, stop) == pytest.approx(leak, rel=0.02)
+        assert macro_figures.hold_current(time, -current, level, -0.8e-12, start, stop) == pytest.approx(-leak, rel=0.02)
+    # the mean less the displacement of the end points is swamped by the ringing
+    time, current, level = trapezoidal_hold(0.4e-9, 0.8e-12, 3e-6)
+    creep = (np.interp(stop, time, level) - np.interp(start, time, level)) / (stop - start)
+    plain = waveforms.mean_between(time, current, start, stop) - 0.8e-12 * creep
+    assert abs(plain / 0.4e-9 - 1) > 1
+
+
+def test_hold_current_needs_points_inside_the_run():
+    time, current, level = trapezoidal_hold(0.4e-9, 0.8e-12, 3e-6)
+    with pytest.raises(ValueError, match="too few points"):
+        macro_figures.hold_current(time, current, level, 0.8e-12, 1.0e-6, 1.1e-6)
+    with pytest.raises(ValueError, match="outside the run"):
+        macro_figures.hold_current(time, current, level, 0.8e-12, 1.5e-6, 2.5e-6)
+    with pytest.raises(ValueError, match="outside the run"):
+        macro_figures.hold_current(time, current, level, 0.8e-12, 1.5e-6, 1.0e-6)
+
+
 def test_rise_capacitance_of_known_signals():
     time = np.linspace(0, 4e-6, 4001)
     level = np.clip(0.3 * (time - 1e-6) / 2e-6, 0, 0.3)

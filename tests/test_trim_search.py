@@ -156,10 +156,24 @@ def test_deck_runs_the_whole_sweep():
     assert ".include /run/header.spice" in text
     assert ".include /run/cells.spice" in text
     assert ".include /project/benches/common/regulator.sp" in text
-    assert ".option gmin=1e-15" in text
+    assert ".option gmin=1e-15 xmu=0.4" in text
     assert "set num_threads=1" in text
-    stop = re.search(r"^\.tran \S+ (\S+)u$", text, re.MULTILINE)
-    assert float(stop.group(1)) == pytest.approx(trim_search.stop_us())
+    tran = re.search(r"^\.tran \S+ (\S+)u 0 (\S+)n$", text, re.MULTILINE)
+    assert float(tran.group(1)) == pytest.approx(trim_search.stop_us())
+    assert float(tran.group(2)) == pytest.approx(200.0)
+
+
+def test_sources_break_only_where_a_pin_changes():
+    lines = {line.split()[0]: line for line in trim_search.trim_sources().splitlines()}
+    for position, bit in enumerate((3, 2, 1, 0)):
+        levels = [trim_search.code_levels(code)[position] for code in trim_search.CODES]
+        changes = sum(before != after for before, after in zip(levels, levels[1:]))
+        corners = re.findall(r"([\d.]+)u \{\d\*vdd\}", lines[f"vtrim{bit}"])
+        assert len(corners) == 2 + 2 * changes
+
+    # the first code is already on the pins when the sweep starts
+    start = f"{trim_search.SWEEP_US:.4f}u"
+    assert not any(start in line for line in lines.values())
 
 
 # ---------------------------------------------------------------- command
