@@ -960,6 +960,20 @@ core:
   56.3 degrees. Its vset at the end of the power-up was 0.05 mV from the
   Newton solution of a 120 us run.
 
+The CI of commit 6bb72cc, which holds these repairs, those of sections 20 and
+21, and the damped integration and charge tolerance of section 21, ran on a
+clean clone with an empty HOME. It exited 0 with signoff/bandgap_core.toml at
+SIGNOFF PASS and signoff/housewren.toml at SIGNOFF OPEN, on rows of
+signoff/pending alone, and all three planted faults caught. It took 2,350 s
+wall, over the 30-minute limit. Three whole-circuit runs of section 21 shared
+the machine for its first 13 minutes, so the figure is high, but not by
+enough to bring it within the limit. The fifteen macro runs took 11,683 s of
+run time together (779 s each, against 620 to 650 s alone), and they ran from
+310 s to 1,976 s of the spec check, which itself took 2,227 s. The cost of
+the whole-circuit deck is the open item: the charge tolerance that the
+sequencer needs adds 6 to 12 % to each run, and no saving within the deck
+has been found yet.
+
 20 Cost of the bandgap transients
 ---------------------------------
 
@@ -989,3 +1003,119 @@ signoff sim on the schematic with the extracted core, on a copy of 5ea93b3.
 6. Device bypass in the set point deck took 1,514 iterations in place of
    1,140 in sample 1 and moved error_mv by 0.07 mV. Rejected, as in
    section 14.
+
+21 Whole-circuit transients at sf_cold and 85 C
+-----------------------------------------------
+
+The CI of commit b6fd2ed failed three figures of the long transients (section
+19, items 3 and 4). The runs below repeat that CI's decks by hand in ngspice
+with signoff's init file, or run them with signoff sim, on the schematic with
+the extracted core. Point and iteration counts are ngspice's rusage figures,
+and the cycle deck is always run at its 15 points (five corners at -20, 27 and
+85 C).
+
+1. macro at sf_cold, -20 C, and its retention run at the same temperature saw
+   no drowsy_ack after the second request. The same deck rerun with the
+   sequencer's registers saved showed the boost counter stepping from 17 to 20
+   in place of 16, twice in the second entry, so the boost ran 30 cycles. The
+   clock burst ends one cycle after the expected acknowledge, and it stopped
+   with the settle counter at 1. ref_ok stayed high, no register was cleared,
+   and the first entry counted correctly.
+2. sequencer_cycles at sf_cold, -20 C read 26 boost cycles and no drowsy_ack
+   in its first entry, from the same step of the counter. The D input of
+   boost_count[2] rose 0.9 ns after the clock edge, when the master latch's
+   transmission gate was already closed, and the master node fell 1 ns later
+   within one step of 0.49 ns. The same deck with a 0.2 ns maximum step counts
+   16, as the RTL does, in 202 s in place of 29 s. The fault is in the
+   numerics, not a hold race or a slow edge on the new loads of boost_n,
+   footer_on and ref_ok.
+3. The cycle deck gave the following results with the default charge
+   tolerance (chgtol, 10 fC).
+
+   ====================================  ==================================  ==========
+   Setting                               Failing runs (boost, ack cycles)    Iterations
+   ====================================  ==================================  ==========
+   trapezoidal, as in CI                 sf_cold -20 C (26, 36)              273,300
+   trapezoidal, device bypass off        sf_cold -20 C (26, 36)              274,300
+   xmu 0.4                               tt 27 C (22, 30.5),                 259,800
+                                         ss_cold 27 C (22, 28.5)
+   gear                                  ff_hot 27 C (22, 29.5)              308,200
+   rising clock edge in five corners     none                                359,000
+   five corners and xmu 0.4              sf_cold -20 C (27, 36)              347,900
+   ====================================  ==================================  ==========
+
+   In the xmu 0.4 run at tt, 27 C a settle-counter latch changed state inside
+   one 0.2 ns step across the clock edge itself. The five corners passed with
+   trapezoidal integration and failed once damped, so they are no fix.
+4. chgtol is the floor of the step control's error budget, and a node of a kit
+   flip-flop holds about 1 fC (a minimum inverter's input is about 0.6 fF at
+   tt). At 10 fC the step grew to 0.2 to 0.5 ns through each clock edge and
+   the nanosecond of logic behind it. At 3 fC it stays near 0.1 ns there, and
+   at 1 fC near 0.04 ns. Every setting in the following table passed all 15
+   runs.
+
+   =============================================  ==========
+   Setting                                        Iterations
+   =============================================  ==========
+   chgtol 1e-16                                   591,400
+   chgtol 1e-16, xmu 0.4                          619,600
+   chgtol 1e-15                                   409,400
+   chgtol 1e-15, xmu 0.4                          429,400
+   chgtol 1e-15, xmu 0.45                         417,800
+   chgtol 3e-15                                   338,500
+   chgtol 3e-15, xmu 0.35                         332,000
+   chgtol 3e-15, xmu 0.4                          331,500
+   chgtol 3e-15, xmu 0.45                         331,500
+   chgtol 3e-15, xmu 0.4, device bypass off       332,700
+   chgtol 3e-15, xmu 0.4, edge in three corners   360,500
+   chgtol 3e-15, xmu 0.4, edge in five corners    398,100
+   =============================================  ==========
+
+5. Fix: the transient settings shared by macro, sequencer_cycles,
+   powerup_entry and the sequencer model bench now set xmu 0.4 and chgtol
+   3e-15. sequencer_cycles read 22.000 to 22.001 boost cycles and 32.495 to
+   32.499 acknowledge cycles at all 15 points. macro at sf_cold read ack_us
+   3.275 at -20 and 85 C, with 512 bits read and no error. The cost is shown
+   in the following table, with the CI deck of b6fd2ed rerun by hand beside
+   it where it was run at the same time. No saving within these decks makes
+   up for it.
+
+   ==================  =========================  =========================  ==========
+   Run                 CI of b6fd2ed              Fixed                      CPU s
+                       (iterations, points)       (iterations, points)       (CI, fix)
+   ==================  =========================  =========================  ==========
+   macro sf_cold       40,812, 8,053 + 614        44,715, 8,957 + 1,280      552, 587
+   macro tt, 85 C      34,179, 7,813 + 648        41,140, 8,850 + 1,183      516, 576
+   macro sf_cold 85 C  34,379, 7,831 + 410        40,531, 8,934 + 1,035      561, 592
+   sequencer_cycles    273,300, 53,300 + 1,600    331,500, 60,900 + 6,500    360, 540
+   ==================  =========================  =========================  ==========
+
+   Points are accepted plus rejected. The first two macro rows ran by hand,
+   three at a time. The other two ran under signoff sim, with the CI's own
+   time beside them.
+6. leak_ratio at tt, 85 C read 1.65. In the hold, i(vcells) alternated by about
+   3 uA from one point to the next (a standard deviation of 3.1 uA over the
+   last microsecond, 80 nA in the CI of 11ada32), and vss_mem by about
+   0.15 mV (a standard deviation of its second difference of 0.30 mV, against
+   0.001 mV). The measure took the mean current and the creep of vss_mem from
+   the window's interpolated ends, and the ends alone moved the hold current
+   by tens of nA against about 0.4 nA. On the CI's table, ends on the run's
+   own points read 4.10, and a fit of the charge with the capacitance left
+   free read 3.46, and -5.5 once integration was damped. Rejected.
+7. Fix: the hold current is the slope of a line fitted to the charge through
+   vcc_cells, summed on the run's own points, less the cells' capacitance to
+   vss_mem (from the entry's rise) times vss_mem. Trapezoidal integration
+   keeps that charge exact while the current rings, and the fit averages the
+   alternating node. The CI's table reads 3.94, and 3.65 in the second entry.
+   With the fix of item 5, tt at 85 C reads 4.84 (4.32 to 4.86 in windows of
+   0.5 to 1.5 us and in the second entry) and sf_cold at 85 C reads 5.09.
+8. Open: the alternation of vss_mem comes from device bypass. The same deck
+   at tt, 85 C without bypass has a smooth vss_mem (0.0001 mV, and 0.37 nA in
+   i(vcells)), reads vss_mv 297.87 in place of 296.58 mV and leak_ratio 3.75
+   in place of 4.84 (3.73 to 3.76 over the windows), and took 797 s in place
+   of 607 s. With bypass and a 5 ns maximum step vss_mem still alternates, at
+   that step. The replica's copies scale the current of each replica device by
+   261,887, so a bypassed device's stale current reaches vss_mem at that
+   scale. Which change of b6fd2ed brought the alternation was not isolated.
+   Bypass stays on for its cost, and the leakage ratio is known to about
+   30 %.

@@ -54,10 +54,11 @@ class Schedule:
 
 
 # Each clock edge is one straight 0.5 ns line. Its two corners are
-# breakpoints, so no time step spans the start of an edge, and the transistor
-# sequencer followed its RTL with one, three and five pieces to the edge at
-# every corner from -20 to 85 C (sequencer_cycles). One piece takes the fewest
-# points. The burst ends one cycle after the edge that raises drowsy_ack.
+# breakpoints, so no time step spans the start of an edge. With the charge
+# tolerance of benches/common/transient.sp, the transistor sequencer follows
+# its RTL with one, three and five pieces to the edge at every corner from -20
+# to 85 C (sequencer_cycles). One piece takes the fewest points. The burst
+# ends one cycle after the edge that raises drowsy_ack.
 # The sense latch regenerates within its rising strobe edge, from a tail that
 # floats near 0.9 V before it. At -20 C, 1.62 V, a 0.4 ns step there resolved
 # every read inverted, so each rising strobe edge is written as five corners,
