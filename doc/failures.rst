@@ -974,6 +974,15 @@ the whole-circuit deck is the open item: the charge tolerance that the
 sequencer needs adds 6 to 12 % to each run, and no saving within the deck
 has been found yet.
 
+The CI of commit 59aa7a6, which changes only documents and comments from
+6bb72cc, ran alone on the machine. It exited 0 with the same verdicts and
+took 1,857 s wall, 57 s over the limit. The spec check took 1,754 s for
+13,916 s of run time, so eight cores were kept busy throughout, and only less
+run time will help. The fifteen macro runs took 9,715 s (648 s each) and
+shunt_loop 614 s, of which the three ss_cold runs took 428 s: Newton fails
+there from the deck's guesses, and true gmin stepping solves each of the four
+operating points slowly.
+
 20 Cost of the bandgap transients
 ---------------------------------
 
