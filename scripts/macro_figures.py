@@ -80,9 +80,7 @@ def hold_current(time, current, voltage, coupling, start, stop):
     if np.count_nonzero(inside) < MIN_HOLD_POINTS:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s holds too few points")
     points = time[inside]
-    flow = current[inside]
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(points))))
-    residue = charge - coupling * voltage[inside]
+    residue = waveforms.cumulative_charge(points, current[inside]) - coupling * voltage[inside]
     span = points - points[0]
     slope, _ = np.polyfit(span, residue, 1)
     return float(slope)

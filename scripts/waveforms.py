@@ -77,6 +77,12 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def cumulative_charge(time, current):
+    """Charge through a pin from the first point, by the trapezoidal rule on
+    the given points."""
+    return np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+
+
 def steady_current(time, current, voltage, start, stop):
     """DC part of a pin current over [start, stop], with the displacement
     current of a capacitance to a moving node taken out.
@@ -91,7 +97,7 @@ def steady_current(time, current, voltage, start, stop):
         raise ValueError(f"window {start:.4g} to {stop:.4g} s holds too few points")
     flow = np.interp(grid, time, current)
     level = np.interp(grid, time, voltage)
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(grid))))
+    charge = cumulative_charge(grid, flow)
     span = grid - start
     columns = [np.ones_like(grid), span / (stop - start)]
     if np.ptp(level) > 1e-6:
