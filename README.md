@@ -76,6 +76,6 @@ The machine image must provide ngspice with its Icarus bridge (ivlng), OpenVAF, 
 
 Leaf circuits are in cells/, one subcircuit a file, and their parents in cells/parents/. Benches are plain ngspice decks in benches/. layout/bandgap_core.py draws the bandgap core with gdstk into build/layout/, and layout/plot_layout.py draws its picture. The sequencer RTL is rtl/sequencer.sv with its testbenches in tb/. flow/synth.tcl maps it onto sky130_fd_sc_hd for the transistor netlist, and flow/run_flow.sh takes it through the OpenROAD flow. The Verilog-A model is model/housewren.va, fitted by scripts/model_fit.py. scripts/ holds the gm/ID table builder, the stimulus writer, the temperature bench's runner and the measurement scripts, which have pytest tests in tests/. Planted faults are patches in tests/faults/. crossings/ holds the crossing cases and their runner. The datasheet is doc/datasheet.rst. Design notes are in doc/: the review findings in design_review.rst, the design failures in failures.rst and the crossing runs in crossings.rst.
 
-Measures written inside decks in ngspice's control language (settling in startup, shunt_entry, shunt_load, powerup_entry and footer_exit, the ref_ok and vset figures of brownout, the capacitances of bitcell_cap, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit, line-step, trim, temperature-bench, sequencer, model-fit, flow and datasheet-plot scripts are Python with pytest tests, and tests/test_wire_loads.py checks the wire estimates of cells/parents/wire_loads.sp against their comments and the extraction rules of the PDK. The noise of shunt_loop is an estimate from .noise on the closed loop and has no test of its own. The leakage ratio's hold current is the slope of a line fitted to the charge through the cells, summed on the run's own time points, less the charge of the cells' capacitance to vss_mem, which is taken from the entry's rise. Below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it). At tt, 85 C the ratio read 4.84 with device bypass on, as the deck runs, and 3.75 with it off, so the figure is known to about 30 % (design failures, section 21).
+Measures written inside decks in ngspice's control language (settling in startup, shunt_entry, shunt_load, powerup_entry and footer_exit, the ref_ok and vset figures of brownout, the capacitances of bitcell_cap, the quadrature sums of supply_rejection, the box method of bandgap_tc, the loop gain of shunt_loop) have no pytest tests. The supply rejection measure was checked by hand on known signals only. The whole-circuit, line-step, trim, temperature-bench, sequencer, model-fit, flow and datasheet-plot scripts are Python with pytest tests, and tests/test_wire_loads.py checks the wire estimates of cells/parents/wire_loads.sp against their comments and the extraction rules of the PDK. The noise of shunt_loop is an estimate from .noise on the closed loop and has no test of its own. The leakage ratio's hold current is the slope of a line fitted to the charge through the cells, summed on the run's own time points, less the charge of the cells' capacitance to vss_mem, which is taken from the entry's rise. Below 85 C the cells leak picoamperes, and the figure printed there means nothing (no row judges it). At tt, 85 C the ratio read 4.84 with device bypass on, as the deck runs, and 3.75 with it off (signoff sim and a hand run of the same deck, schematic with the extracted core), so the figure is known to about 30 % (design failures, section 21).
 
 ngspice drops the temperature coefficient of res_xhigh_po. bandgap_tc puts the kit's coefficient back by scaling the xhigh_po sheet resistance at each temperature. The other benches run without it at -20 and 85 C.
