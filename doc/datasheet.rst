@@ -175,9 +175,11 @@ boost once ref_ok rises.
 
 A dip of vcc_mem below its range can starve the core without ref_ok falling.
 In the brownout bench (1.1 V for 14 us) ref_ok falls within 1.2 us at tt,
-ss_cold and sf_cold, but stays high at ff_hot for 14.5 us with vset 21 % low,
-and at fs_hot throughout. The amplifier also has a second operating point with
-its input pair out of headroom (vset near 1.24 V, ref_ok low), which the
+ss_cold and sf_cold, but stays high at ff_hot for 14.5 us and at fs_hot
+throughout (CI of commit 2db7716, schematic, section 4). In the brownout runs
+of design failures, section 17, vset sat 21 % low at ff_hot and 9 % low at
+fs_hot while ref_ok was high. The amplifier also has a second operating point
+with its input pair out of headroom (vset near 1.24 V, ref_ok low), which the
 start-up does not leave once it is reached. Both are open items.
 
 3.6 Supply steps
@@ -192,8 +194,7 @@ reference holds its level, so ref_ok stays high and the array stays in drowsy.
 
 The following table gives the line_step figures for full-range steps
 (1.62 to 1.98 V and back) at the five corners, 0 and 148 uA of array current,
-from `signoff sim` runs on the schematic of the circuits committed with this
-section.
+from the CI of commit 2db7716 (schematic, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -226,20 +227,21 @@ section.
      -
    * - largest vss_mem deviation (stretch)
      - 30 mV
-     - 11 to 135 mV, missed
-     - 117 to 215 mV
-     - ss_cold, 0 uA
+     - 11.3 to 134.5 mV, missed
+     - 123 to 218 mV
+     - ss_cold, 0 uA (1 us); fs_hot, 0 uA (100 ns)
 
 4 Characteristics
 -----------------
 
 The figures below are from `signoff run` on signoff/housewren.toml and
-signoff/bandgap_core.toml in the CI of commit 11ada32 (clean clone, 26.9 minutes on 8 cores). They come from the schematic,
-with the drawn bandgap core extracted (capacitance only) in every bench that
-holds it, unless the table names the model. Min and Max are taken over the
-five corners of the following table, Typ at tt. For a 3-sigma row Min and Max
-are the mean less and plus three sigma of 40 mismatch samples at tt, and Typ
-is their mean. For the shunt loop Typ is the least margin of the three sink
+signoff/bandgap_core.toml in the CI of commit 2db7716 (`bash .ci/run` on a
+clean clone, 2026-12-24, 30.9 minutes on 8 cores). They come from the
+schematic, with the drawn bandgap core extracted (capacitance only) in every
+bench that holds it, unless the table names the model. Min and Max are taken
+over the five corners of the following table, Typ at tt. For a 3-sigma row Min
+and Max are the mean less and plus three sigma of 40 mismatch samples at tt,
+and Typ is their mean. For the shunt loop Typ is the least margin of the three sink
 currents at tt.
 
 .. list-table::
@@ -292,92 +294,99 @@ The key parameters are listed in the following table.
      - Limit
    * - vss_mem in settled drowsy
      - code 8, whole circuit
-     - 297.3
-     - 299.6
-     - 304.0
+     - 298.0
+     - 299.8
+     - 302.9
      - mV
      - 270 to 330
    * - vss_mem error, 3 sigma
      - code 8, 40 samples, tt
-     - -13.1
-     - 2.7
-     - 18.6
+     - -19.0
+     - 1.2
+     - 21.4
      - mV
      - -30 to 30
    * - residual after trim, 3 sigma
      - 40 samples, tt
-     - -5.6
-     - -0.6
-     - 4.3
+     - -4.9
+     - 0.2
+     - 5.3
      - mV
      - none
    * - entry settling to 5 mV
      - 10 MHz, 22 cycles
-     - 2.49
-     - 2.56
-     - 2.62
+     - 2.51
+     - 2.54
+     - 2.61
      - us
      - 3
    * - exit to below 20 mV
      - from drowsy_req
-     - 6.0
-     - 6.8
-     - 9.2
+     - 5.9
+     - 7.3
+     - 9.8
      - ns
      - 50
    * - bias current
-     - settled drowsy, vcc and vccd
-     -
-     - 28.2
-     -
+     - settled drowsy, clock stopped, vcc and vccd
+     - 25.7
+     - 29.8
+     - 36.3
      - uA
      - 40 at tt
+   * - bias current
+     - active mode, footer on, clock stopped, vcc and vccd, read by hand
+     - 45.1
+     - 52.2
+     - 63.3
+     - uA
+     - 40 at tt, fails
    * - temperature coefficient
      - box method, -20 to 85 C
      -
-     - 10.6
+     - 10.1
      -
      - ppm/C
      - 60
    * - reference start-up to 1 %
      - after a 10 us ramp
-     - 3.4
-     - 5.0
-     - 15.2
+     - 2.2
+     - 5.1
+     - 6.8
      - us
      - 30
    * - shunt loop phase margin
      - 2 to 150 uA sink
-     - 56.2
-     - 62.2
-     - 89.6
+     - 56.3
+     - 63.1
+     - 89.5
      - deg
      - 50
    * - bandgap loop phase margin
      -
-     - 75.7
-     - 81.0
-     - 86.2
+     - 70.7
+     - 75.9
+     - 80.4
      - deg
      - 50
    * - load regulation
      - 2 to 150 uA sink
-     - 13.4
+     - 13.3
      - 19.5
      - 27.8
      - mV
      - 8 (project), missed
    * - supply rejection at 1 MHz
      - settled drowsy
-     - 5.7
-     - 9.9
-     - 11.4
+     - 5.0
+     - 5.0
+     - 6.1
      - dB
      - 30 (stretch), missed
    * - array current ratio, idle over drowsy
-     - 16 x 16 cells, tt, 85 C
+     - 16 x 16 cells, tt, 85 C, device bypass on (3.75 with it off)
      -
-     - 6.4
+     - 4.84
      -
      -
      - 3
@@ -398,10 +407,27 @@ The key parameters are listed in the following table.
    * - footer peak current at exit
      - from 342 mV
      - 6.9
-     - 8.5
      - 8.6
+     - 8.7
      - mA
      - 10 (project)
+
+The bias current in settled drowsy is the macro bench's figure, the mean
+current of the vcc and vccd pins over the last microsecond before the first
+exit, with the clock stopped; signoff judges it at tt alone. In that window the
+current still rises by about 0.6 uA/us while the loop recovers from the boost:
+at the end of the second hold the same tables read 30.1 uA at tt and 36.5 uA at
+ff_hot (read by hand). In active mode shunt_refill, which cannot see footer_on,
+sources its 20 uA into the footer, so the bias then draws more than the
+specification's 40 uA, which fails (section 8). That row was read by hand from
+the tables of the same CI's macro runs with `waveforms.mean_between`, from 0.5
+to 2.5 us after the first exit, where the footer is on and the clock stopped.
+No signoff row judges it.
+
+The array current ratio is the macro bench's figure at tt and 85 C with
+device bypass on, as the deck runs. A hand run of the same deck with bypass
+off read 3.75 (design failures, section 21), so the ratio is known to about
+30 %.
 
 The noise below is an estimate from .noise on the closed loop in settled
 drowsy at the bleed current, integrated from 10 Hz to 10 MHz (shunt_loop, same
@@ -418,22 +444,26 @@ off in that run. The poly resistors contribute their thermal noise there.
      - Max
      - Unit
    * - vss_mem
-     - 221
-     - 222
-     - 362
+     - 259
+     - 259
+     - 387
      - uV rms
    * - vset
-     - 291
-     - 296
-     - 306
+     - 322
+     - 333
+     - 344
      - uV rms
 
 5 Typical curves
 ----------------
 
 The curves below are drawn by scripts/datasheet_plots.py from `make
-datasheet-plots`, which runs the benches at tt on this release. They are from
-the schematic, with the extracted bandgap core where the bench holds it.
+datasheet-plots`, which runs the benches at tt. They were drawn on the circuits
+of commit 11ada32, from the schematic with the extracted bandgap core where the
+bench holds it, and have not been drawn again since commit b6fd2ed changed
+bandgap_amp, bandgap_startup and leakage_replica and added shunt_refill and the
+wire estimates. The curves and the figures quoted beside them are of that
+earlier circuit.
 
 The whole circuit's first drowsy cycle at tt is shown in the following figure.
 The boost lifts vss_mem past the set point by about 16 mV, because the sink
@@ -490,8 +520,8 @@ and the footer's turn-on. It then runs the entry of shunt_entry on the
 transistors and on the model, with the same replica and capacitor as load. The
 start-up terms (the supply at which the reference runs, its lag and the ref_ok
 drive) are design values and are not fitted. The following table gives the
-model's settled vss_mem against the transistors' at code 8 (CI of commit 11ada32 (clean clone, 26.9 minutes on 8 cores),
-schematic with the extracted core).
+model's settled vss_mem against the transistors' at code 8 (CI of commit
+2db7716, section 4, schematic with the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -503,43 +533,44 @@ schematic with the extracted core).
      - Difference
      - Limit
    * - tt
-     - 301.21 mV
-     - 301.11 mV
-     - 0.10 mV
+     - 301.15 mV
+     - 301.34 mV
+     - 0.19 mV
      - 3 mV
    * - ss_cold
-     - 304.84 mV
-     - 304.59 mV
-     - 0.25 mV
+     - 304.53 mV
+     - 304.45 mV
+     - 0.08 mV
      - 3 mV
    * - ff_hot
-     - 297.52 mV
-     - 297.97 mV
-     - 0.45 mV
+     - 297.64 mV
+     - 298.28 mV
+     - 0.64 mV
      - 3 mV
    * - sf_cold
-     - 301.69 mV
-     - 301.63 mV
-     - 0.07 mV
+     - 301.25 mV
+     - 301.35 mV
+     - 0.10 mV
      - 3 mV
    * - fs_hot
-     - 300.36 mV
-     - 300.44 mV
-     - 0.08 mV
+     - 300.29 mV
+     - 300.73 mV
+     - 0.44 mV
      - 3 mV
 
 The model is fitted to settled levels. It rises at the boost's fitted current
 and leaves out the kick that the boost switch gives pbias at each edge, so the
-transistors' entry is faster and undershoots by about 3 mV when the boost
-ends, which the model does not show. Its exit takes 3 to 5 ns against 6 to 9 ns
-on the transistors, and its supply rejection at 1 MHz is 1 to 7 dB lower than
-theirs, because it has no supply path beyond the reference's slope and the
-OTA's upper limit.
+transistors' entry is faster and undershoots when the boost ends, which the
+model does not show. In the records below its exit takes 3.1 to 5.2 ns, against
+5.9 to 9.8 ns on the transistors in the CI of 2db7716, and its supply rejection
+at 1 MHz (3.9 to 4.9 dB) is below theirs (5.0 to 6.1 dB), because it has no
+supply path beyond the reference's slope and the OTA's upper limit.
 
 `make model-records` runs the records that are too long for CI on the model at
 every corner and writes them with their failures under build/model/records/.
 The following table gives the records of its run on commit 11ada32 (model,
-fitted at each corner).
+fitted at each corner to the circuits of that commit). They have not been run
+again on the circuits of commit b6fd2ed and later.
 
 .. list-table::
    :header-rows: 1
@@ -599,8 +630,8 @@ clock period and a reset in drowsy.
 flow/run_flow.sh takes the RTL through the kit's OpenROAD flow on sky130hd at
 25 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 and a 5 % derate. The asynchronous inputs are bounded to 5 ns in place of a
-recovery check. The figures are listed in the following table (CI of commit 11ada32 (clean clone, 26.9 minutes on 8 cores),
-routed layout with extracted parasitics).
+recovery check. The figures are listed in the following table (CI of commit
+2db7716, section 4, routed layout with extracted parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -627,28 +658,39 @@ routed layout with extracted parasitics).
 ------------
 
 The following are not met, and each stands in signoff/pending with its reason.
+The figures are from the CI of commit 2db7716 (schematic), unless an item
+names another run.
 
-- Load regulation from 2 to 150 uA reads 13.4 to 27.8 mV against the project's
+- Load regulation from 2 to 150 uA reads 13.3 to 27.8 mV against the project's
   8 mV. A cascoded loop met it but missed the entry settling limit in the whole
   circuit.
-- Supply rejection at 1 MHz reads 5.0 to 6.5 dB against the 30 dB stretch goal.
+- Supply rejection at 1 MHz reads 5.0 to 6.1 dB against the 30 dB stretch goal.
   The cells' own coupling from vcc_mem (92.5 of the 150 pF) reaches vss_mem
   almost whole above the loop's crossing.
 - At the crossing of ff, -20 C and 1.98 V with low resistors, the footer's
-  exit peak reads 10.28 mA against the project's 10 mA.
+  exit peak reads 10.28 mA against the project's 10 mA (crossing runs,
+  section 2, on the circuits of commit 413fa62).
 - vset moves by 29.4 to 42.9 mV in a full-range supply step with 100 ns edges,
-  against 15 mV, and vss_mem by up to 135 mV with 1 us edges against the 30 mV
-  stretch goal (section 3.6).
-- ref_ok does not see every starved core or the amplifier's second operating
-  point (section 3.5).
+  against 15 mV, and vss_mem by up to 134.5 mV with 1 us edges against the
+  30 mV stretch goal (section 3.6).
+- ref_ok does not fall within 5 us of a dip to 1.1 V at ff_hot (14.5 us) and
+  fs_hot (not at all), and vset returns from it 17.5 % off its level at fs_hot
+  with ref_ok high, against 1 %. ref_ok does not see the amplifier's second
+  operating point either (section 3.5).
 - The refill source cannot see footer_on, so in active mode it sources its
-  20 uA into the footer.
+  20 uA into the footer. The bias then draws 52.2 uA at tt, 27 C, and 45.1 to
+  63.3 uA at the five corners (section 4), against the specification's 40 uA
+  for the bias current, which fails.
 
 The 256 kbit array itself would put about 1.4 nF on vss_mem (3.33 fF from
-vcc_mem and 2.07 fF to ground per cell in hold), while the specification and
-every bench here use 150 pF. An entry into that load would take about ten
-times as long with the 40 uA boost.
+vcc_mem and 2.07 fF to ground per cell in hold, from `make bitcell-cap` on the
+schematic of bitcell.sp), while the specification and every bench here use
+150 pF. An entry into that load would take about ten times as long with the
+40 uA boost.
 
-The bias draws about 26 to 28 uA at 27 C, which is more than the leakage it
-saves in the 256 kbit array at every corner run, from 0.05 uA at tt and 27 C
-to about 10 uA at ff and 85 C.
+In settled drowsy the bias draws 25.7 to 36.3 uA at the five corners and
+29.8 uA at tt, 27 C (section 4). That is more than the leakage it can save in
+the 256 kbit array at every corner run. The whole array's idle leakage, the
+16 x 16 array's idle current in the macro runs of the same CI times 1,024,
+read by hand with `waveforms.steady_current`, is 0.16 uA at tt, 27 C, and at
+most 9.3 uA, at ff_hot, 85 C; the saving is less than that.

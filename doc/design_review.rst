@@ -353,3 +353,10 @@ table.
        leaves. Phase margins moved by at most 1 degree and the entry by
        0.07 us.
      - phase_margin; bandgap_phase_margin; regulator_entry; line_step rows
+   * - R41
+     - README and datasheet quoted the CI of 11ada32 after b6fd2ed changed the
+       circuits; the bias current named no mode.
+     - minor
+     - Figures taken from the CI of 2db7716; active-mode bias current,
+       52.2 uA at tt, written as failing.
+     - quiescent
